@@ -1,0 +1,6 @@
+module rh_inv_1 (Y, A);
+  output Y;
+  input A;
+
+  not (Y, A);
+endmodule

@@ -1,0 +1,384 @@
+# Row template of the rh library, sourced by every cell generator in Magic
+# batch mode with the kit's Magic technology. Coordinates are in um from the
+# cell's lower left corner.
+
+namespace eval rh {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+
+    # kit row and rules that fix the template's stack
+    variable row_height 3.78
+    variable site 0.48
+    variable rail_half 0.22
+    variable nwell_edge 1.75
+    variable nwell_top 4.20
+    variable nwell_overhang 0.24
+    variable contact 0.16
+    variable contact_enclosure 0.07
+    variable metal_endcap 0.05
+    variable poly_pad 0.30
+    variable poly_width 0.13
+    variable tap_to_fet 0.33
+    variable nwell_enclosure 0.31
+    variable contact_to_activ 0.14
+    variable landing_x 0.29
+    variable landing_y 0.21
+    variable via_size 0.20
+    variable via_enclosure 0.005
+    variable via_endcap 0.045
+    variable psd_overhang 0.07
+    variable psd_bottom 1.76
+    variable psd_top_gap 0.03
+
+    variable cell ""
+    variable width 0
+}
+
+source [file join $rh::root rules read.tcl]
+
+proc rh::um {value} {
+    return [format %.3fum $value]
+}
+
+proc rh::paint_box {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# read the rules and derive the vertical stack from them
+proc rh::setup {} {
+    variable root
+    variable band_height_vss
+    variable band_height_vdd
+    variable nmos_bottom
+    variable nmos_top_max
+    variable pmos_top
+    variable pmos_bottom_min
+    variable endcap
+    variable row_height
+    variable tap_to_fet
+    variable nwell_edge
+    variable nwell_enclosure
+    variable pad_low
+    variable pad_high
+    variable contact
+    variable contact_to_activ
+
+    hardening::load [file join $root rules hardening.tcl]
+    set band_height_vss [hardening::value RH.TAP.1 height]
+    set band_height_vdd [hardening::value RH.TAP.2 height]
+    hardening::value RH.TAP.3 contacts_per_site
+    set nmos_reach [hardening::value RH.TAP.4 nmos_distance]
+    set pmos_reach [hardening::value RH.TAP.4 pmos_distance]
+    set well_space [hardening::value RH.NW.1 space]
+    set endcap [hardening::value RH.GAT.1 endcap]
+    hardening::value RH.OUT.1 space
+
+    set vss_band_top [expr {$band_height_vss / 2.0}]
+    set vdd_band_bottom [expr {$row_height - $band_height_vdd / 2.0}]
+    set nmos_bottom [expr {$vss_band_top + $tap_to_fet}]
+    set nmos_top_max [expr {min($nwell_edge - $well_space, $vss_band_top + $nmos_reach)}]
+    set pmos_top [expr {$vdd_band_bottom - $tap_to_fet}]
+    set pmos_bottom_min [expr {max($nwell_edge + $nwell_enclosure, $vdd_band_bottom - $pmos_reach)}]
+
+    # two rows of poly contacts between the device rows
+    set pad_low [expr {$nmos_top_max + $contact_to_activ + $contact / 2.0}]
+    set pad_high [expr {$pmos_bottom_min - $contact_to_activ - $contact / 2.0}]
+}
+
+proc rh::begin {name sites} {
+    variable cell
+    variable width
+    variable site
+    variable row_height
+    variable rail_half
+    variable band_height_vss
+    variable band_height_vdd
+    variable nwell_edge
+    variable nwell_top
+    variable nwell_overhang
+    variable contact
+
+    setup
+    if {![string is integer -strict $sites] || $sites < 1} {
+        error "$name: width of $sites sites is not a whole number of sites"
+    }
+    set cell $name
+    set width [expr {$sites * $site}]
+
+    drc off
+    cellname rename (UNNAMED) $name
+    load $name
+    box 0um 0um [um $width] [um $row_height]
+    property FIXED_BBOX [box values]
+
+    # rails
+    paint_box metal1 0 -$rail_half $width $rail_half
+    paint_box metal1 0 [expr {$row_height - $rail_half}] $width [expr {$row_height + $rail_half}]
+
+    # tie bands, a contact at the centre of every site
+    set half_vss [expr {$band_height_vss / 2.0}]
+    set half_vdd [expr {$band_height_vdd / 2.0}]
+    paint_box psd 0 -$half_vss $width $half_vss
+    paint_box nsd 0 [expr {$row_height - $half_vdd}] $width [expr {$row_height + $half_vdd}]
+    set half_contact [expr {$contact / 2.0}]
+    for {set index 0} {$index < $sites} {incr index} {
+        set x [expr {($index + 0.5) * $site}]
+        paint_box psc [expr {$x - $half_contact}] -$half_contact \
+            [expr {$x + $half_contact}] $half_contact
+        paint_box nsc [expr {$x - $half_contact}] [expr {$row_height - $half_contact}] \
+            [expr {$x + $half_contact}] [expr {$row_height + $half_contact}]
+    }
+
+    # well, as far past the sides as the kit's cells
+    paint_box nwell -$nwell_overhang $nwell_edge [expr {$width + $nwell_overhang}] $nwell_top
+
+    # One pSD rectangle over the PMOS row, past both sides as in the kit's
+    # cells, so that neighbours' implants merge and leave no pSD.b notch.
+    variable psd_overhang
+    variable psd_bottom
+    variable psd_top_gap
+    set top [expr {$row_height - $half_vdd - $psd_top_gap}]
+    property MASKHINTS_PSD [list [um -$psd_overhang] [um $psd_bottom] \
+        [um [expr {$width + $psd_overhang}]] [um $top]]
+}
+
+# NMOS Activ from x1 to x2, w high from the row's lower edge
+proc rh::ndiff {x1 x2 w} {
+    variable nmos_bottom
+    variable nmos_top_max
+    variable cell
+    set top [expr {$nmos_bottom + $w}]
+    if {$top > $nmos_top_max + 1e-6} {
+        error "$cell: NMOS Activ of width $w reaches y $top, above the template's [format %.3f $nmos_top_max]"
+    }
+    paint_box ndiff $x1 $nmos_bottom $x2 $top
+}
+
+# PMOS Activ from x1 to x2, w high from the row's upper edge
+proc rh::pdiff {x1 x2 w} {
+    variable pmos_top
+    variable pmos_bottom_min
+    variable cell
+    set bottom [expr {$pmos_top - $w}]
+    if {$bottom < $pmos_bottom_min - 1e-6} {
+        error "$cell: PMOS Activ of width $w reaches down to y $bottom, below the template's [format %.3f $pmos_bottom_min]"
+    }
+    paint_box pdiff $x1 $bottom $x2 $pmos_top
+}
+
+# a straight vertical gate centred at x from y1 to y2; y1 and y2 already hold the endcap
+proc rh::poly {x y1 y2} {
+    variable poly_width
+    set half [expr {$poly_width / 2.0}]
+    paint_box poly [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+# one straight gate across both device rows
+proc rh::gate {x} {
+    variable nmos_bottom
+    variable pmos_top
+    variable endcap
+    poly $x [expr {$nmos_bottom - $endcap}] [expr {$pmos_top + $endcap}]
+}
+
+# column of diffusion contacts centred at x from y1 to y2, with its Metal1
+proc rh::ncontact {x y1 y2} {
+    contact_column ndc $x $y1 $y2
+}
+
+proc rh::pcontact {x y1 y2} {
+    contact_column pdc $x $y1 $y2
+}
+
+proc rh::contact_column {type x y1 y2} {
+    variable contact
+    variable metal_endcap
+    set half [expr {$contact / 2.0}]
+    paint_box $type [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+    paint_box metal1 [expr {$x - $half}] [expr {$y1 - $metal_endcap}] \
+        [expr {$x + $half}] [expr {$y2 + $metal_endcap}]
+}
+
+# poly contact centred at (x, y) with its pad; the pad reaches the gate at
+# gate_x, and the Metal1 overlap of 0.05 lies along x or along y
+proc rh::polycontact {x y {gate_x ""} {endcap y}} {
+    variable contact
+    variable poly_pad
+    variable poly_width
+    variable metal_endcap
+    set half [expr {$contact / 2.0}]
+    set pad [expr {$poly_pad / 2.0}]
+    paint_box poly [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    if {$gate_x ne ""} {
+        set left [expr {min($x - $pad, $gate_x - $poly_width / 2.0)}]
+        set right [expr {max($x + $pad, $gate_x + $poly_width / 2.0)}]
+        paint_box poly $left [expr {$y - $pad}] $right [expr {$y + $pad}]
+    }
+    paint_box pc [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    metal_around $x $y $half $endcap $metal_endcap
+}
+
+proc rh::metal_around {x y half endcap extra} {
+    if {$endcap eq "x"} {
+        paint_box metal1 [expr {$x - $half - $extra}] [expr {$y - $half}] \
+            [expr {$x + $half + $extra}] [expr {$y + $half}]
+    } elseif {$endcap eq "y"} {
+        paint_box metal1 [expr {$x - $half}] [expr {$y - $half - $extra}] \
+            [expr {$x + $half}] [expr {$y + $half + $extra}]
+    } else {
+        error "endcap direction '$endcap' is not x or y"
+    }
+}
+
+# poly wiring off Activ, such as a gate led sideways under a Metal1 strip
+proc rh::poly_box {x1 y1 x2 y2} {
+    paint_box poly $x1 $y1 $x2 $y2
+}
+
+proc rh::metal {x1 y1 x2 y2} {
+    paint_box metal1 $x1 $y1 $x2 $y2
+}
+
+proc rh::metal2 {x1 y1 x2 y2} {
+    paint_box metal2 $x1 $y1 $x2 $y2
+}
+
+# Via1 centred at (x, y) with its Metal1 and Metal2 overlaps; the longer
+# overlap lies along the endcap direction
+proc rh::via1 {x y {endcap y}} {
+    variable via_size
+    variable via_enclosure
+    variable via_endcap
+    set half [expr {$via_size / 2.0}]
+    paint_box via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    foreach layer {metal1 metal2} {
+        if {$endcap eq "y"} {
+            set dx $via_enclosure
+            set dy $via_endcap
+        } else {
+            set dx $via_endcap
+            set dy $via_enclosure
+        }
+        paint_box $layer [expr {$x - $half - $dx}] [expr {$y - $half - $dy}] \
+            [expr {$x + $half + $dx}] [expr {$y + $half + $dy}]
+    }
+}
+
+# signal pin: a Metal1 landing for a Via1 centred at (x, y), x on the site grid
+proc rh::pin {name x y direction} {
+    variable cell
+    variable site
+    variable landing_x
+    variable landing_y
+    set steps [expr {$x / $site}]
+    if {abs($steps - round($steps)) > 1e-6} {
+        error "$cell: pin $name at x $x is off the [format %.2f $site] um grid"
+    }
+    if {$direction ni {input output}} {
+        error "$cell: pin $name has direction '$direction', not input or output"
+    }
+    set half_x [expr {$landing_x / 2.0}]
+    set half_y [expr {$landing_y / 2.0}]
+    paint_box metal1 [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
+    box [um [expr {$x - $half_x}]] [um [expr {$y - $half_y}]] [um [expr {$x + $half_x}]] [um [expr {$y + $half_y}]]
+    label $name c metal1
+    port make
+    port class $direction
+    port use signal
+}
+
+proc rh::rail_pins {} {
+    variable width
+    variable row_height
+    variable rail_half
+    foreach {name y use} [list VSS 0 ground VDD $row_height power] {
+        box 0um [um [expr {$y - $rail_half}]] [um $width] [um [expr {$y + $rail_half}]]
+        label $name c metal1
+        port make
+        port class inout
+        port use $use
+        port shape abutment
+    }
+}
+
+# ports in the order of the schematic's .SUBCKT line
+proc rh::schematic_ports {} {
+    variable root
+    variable cell
+    set path [file join $root cells $cell $cell.cdl]
+    if {![file readable $path]} {
+        error "$cell: schematic $path cannot be read"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set text [string map {"\n+" " "} $text]
+    foreach line [split $text \n] {
+        if {[string equal -nocase [lindex $line 0] .subckt] && [lindex $line 1] eq $cell} {
+            return [lrange $line 2 end]
+        }
+    }
+    error "$cell: $path has no .SUBCKT $cell"
+}
+
+proc rh::order_ports {} {
+    variable cell
+    set ports [schematic_ports]
+    set drawn [list]
+    set index [port first]
+    while {$index >= 0} {
+        lappend drawn [port $index name]
+        set index [port $index next]
+    }
+    if {[lsort $drawn] ne [lsort $ports]} {
+        error "$cell: layout ports {[lsort $drawn]} differ from schematic ports {[lsort $ports]}"
+    }
+    # renumber above the old indices first, so that no two ports share one
+    set offset [expr {[llength $ports] + 100}]
+    foreach name $ports {
+        port $name index [expr {[port $name index] + $offset}]
+    }
+    set number 1
+    foreach name $ports {
+        port $name index $number
+        incr number
+    }
+}
+
+proc rh::finish {} {
+    variable root
+    variable cell
+    set build [file join $root build]
+    foreach folder {gds mag lef} {
+        file mkdir [file join $build $folder]
+    }
+    rail_pins
+    order_ports
+
+    property LEFclass CORE
+    property LEFsite CoreSite
+    property LEFsymmetry "X Y"
+
+    # save from the folder itself, because a path given to save renames the cell
+    select top cell
+    set here [pwd]
+    cd [file join $build mag]
+    save $cell
+    cd $here
+    gds write [file join $build gds $cell.gds]
+    set lef [file join $build lef $cell.lef]
+    lef write $lef -nomaster
+    header_lef $lef
+}
+
+# Magic's LEF carries no generator line, so one is put first
+proc rh::header_lef {path} {
+    variable cell
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts $channel "# Generated by make cells (layout/template.tcl and cells/$cell/$cell.tcl in Magic); do not edit."
+    puts -nonewline $channel $text
+    close $channel
+}

@@ -1,0 +1,45 @@
+# Hardening rules of the rh library. Read by rules/read.tcl, for the row
+# template and the add-on DRC deck alike. Lengths are in um.
+
+rule RH.TAP.1 {
+    height 0.36
+    kit {Kit cells draw a 0.30 um substrate tie band, and LU.b allows 20 um from NMOS Activ to a tie.}
+    reason {A substrate tie band under VSS, continuous over the full width, puts a tie within 1 um of every NMOS and bounds the PWell resistance that the current of a strike sees.}
+}
+
+rule RH.TAP.2 {
+    height 0.36
+    kit {Kit cells draw a 0.30 um well tie band, and LU.a allows 20 um from PMOS Activ to a tie.}
+    reason {A well tie band under VDD, continuous over the full width, puts a tie within 1.6 um of every PMOS and bounds the NWell resistance in the same way.}
+}
+
+rule RH.TAP.3 {
+    contacts_per_site 1
+    kit {No kit rule asks for a contact in every site.}
+    reason {The bands stay low in resistance when cells of any width abut.}
+}
+
+rule RH.TAP.4 {
+    nmos_distance 1.0
+    pmos_distance 1.6
+    kit {LU.a and LU.b allow 20 um to a tie.}
+    reason {Every NMOS Activ lies within 1.0 um of the substrate tie band and every PMOS Activ within 1.6 um of the well tie band, which makes the bounds of RH.TAP.1 and RH.TAP.2 a checked property.}
+}
+
+rule RH.NW.1 {
+    space 0.62
+    kit {NW.d asks for 0.31 um from N+ Activ to NWell.}
+    reason {The well junction stays away from NMOS drains, so it shares less of the charge of a strike there, and the holding current of the parasitic thyristor rises.}
+}
+
+rule RH.GAT.1 {
+    endcap 0.18
+    kit {Gat.g allows bent gates, and Gat.c asks for a 0.18 um endcap.}
+    reason {Every gate is a rectangle whose GatPoly runs straight across Activ with the endcap on both sides, because a bent gate has an ill-defined width in extraction and in the models.}
+}
+
+rule RH.OUT.1 {
+    space 2.0
+    kit {No kit rule.}
+    reason {Activ of the S-stage nets (S, SN) lies at least 2.0 um from Activ of the CO-stage nets (CO, CON), so that one strike cannot upset sum and carry together.}
+}

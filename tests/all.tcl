@@ -1,0 +1,76 @@
+# Runs every tests/*.test file in its own tclsh and tallies the cases.
+# A case named in tests/misses is a listed miss: its failure is printed and
+# does not fail the run, but a listed miss that passes does, so that the
+# list stays true.
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+cd $root
+
+proc read_misses {path} {
+    set misses [dict create]
+    if {![file exists $path]} {
+        return $misses
+    }
+    set channel [open $path r]
+    foreach line [split [read $channel] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        dict set misses [lindex $line 0] [lrange $line 1 end]
+    }
+    close $channel
+    return $misses
+}
+
+set misses [read_misses [file join $here misses]]
+set passed 0
+set failed 0
+set missed 0
+set problems [list]
+
+set files [lsort [glob -nocomplain -directory $here *.test]]
+if {[llength $files] == 0} {
+    puts "tests: no test files in $here"
+    exit 1
+}
+foreach file $files {
+    set name [file tail $file]
+    set status [catch {exec tclsh $file -verbose pe 2>@1} output options]
+    puts $output
+    set totals [regexp -inline {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output]
+    if {$totals eq ""} {
+        lappend problems "$name: no tcltest totals (crashed or did not finish)"
+        incr failed
+        continue
+    }
+    lassign $totals -> total pass skip fail
+    if {$skip > 0} {
+        lappend problems "$name: $skip cases skipped"
+        incr failed $skip
+    }
+    incr passed $pass
+    set failures [regexp -all -inline {==== (\S+) FAILED} $output]
+    foreach {-> case} $failures {
+        if {[dict exists $misses $case]} {
+            incr missed
+            puts "listed miss: $case ([dict get $misses $case])"
+        } else {
+            incr failed
+            lappend problems "$name: $case failed"
+        }
+    }
+    foreach {-> case} [regexp -all -inline {\+\+\+\+ (\S+) PASSED} $output] {
+        if {[dict exists $misses $case]} {
+            incr failed
+            lappend problems "$name: listed miss $case now passes; take it off tests/misses"
+        }
+    }
+}
+
+foreach problem $problems {
+    puts "tests: $problem"
+}
+puts "tests: $passed passed, $failed failed, $missed listed misses"
+exit [expr {$failed > 0}]
