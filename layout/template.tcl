@@ -5,6 +5,14 @@
 namespace eval rh {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
+    # where schematics are read and views written; a test may set these first
+    if {![info exists ::rh::build]} {
+        variable build [file join $root build]
+    }
+    if {![info exists ::rh::schematics]} {
+        variable schematics [file join $root cells]
+    }
+
     # kit row and rules that fix the template's stack
     variable row_height 3.78
     variable site 0.48
@@ -149,7 +157,7 @@ proc rh::ndiff {x1 x2 w} {
     variable cell
     set top [expr {$nmos_bottom + $w}]
     if {$top > $nmos_top_max + 1e-6} {
-        error "$cell: NMOS Activ of width $w reaches y $top, above the template's [format %.3f $nmos_top_max]"
+        error "$cell: NMOS Activ of width $w reaches y [format %.3f $top], above the template's [format %.3f $nmos_top_max]"
     }
     paint_box ndiff $x1 $nmos_bottom $x2 $top
 }
@@ -161,7 +169,7 @@ proc rh::pdiff {x1 x2 w} {
     variable cell
     set bottom [expr {$pmos_top - $w}]
     if {$bottom < $pmos_bottom_min - 1e-6} {
-        error "$cell: PMOS Activ of width $w reaches down to y $bottom, below the template's [format %.3f $pmos_bottom_min]"
+        error "$cell: PMOS Activ of width $w reaches down to y [format %.3f $bottom], below the template's [format %.3f $pmos_bottom_min]"
     }
     paint_box pdiff $x1 $bottom $x2 $pmos_top
 }
@@ -303,9 +311,9 @@ proc rh::rail_pins {} {
 
 # ports in the order of the schematic's .SUBCKT line
 proc rh::schematic_ports {} {
-    variable root
+    variable schematics
     variable cell
-    set path [file join $root cells $cell $cell.cdl]
+    set path [file join $schematics $cell $cell.cdl]
     if {![file readable $path]} {
         error "$cell: schematic $path cannot be read"
     }
@@ -346,9 +354,8 @@ proc rh::order_ports {} {
 }
 
 proc rh::finish {} {
-    variable root
+    variable build
     variable cell
-    set build [file join $root build]
     foreach folder {gds mag lef} {
         file mkdir [file join $build $folder]
     }

@@ -1,0 +1,115 @@
+# make check: builds the cells, runs the KLayout LVS gate, the project's own
+# tests and signoff, prints each stage's time and the open rows of
+# signoff/pending, and ends with one line "N passed, N failed".
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+
+# Each stage's budget in minutes on two cores. The watchdog at twice the
+# budget only turns a hang into a failure that names the stage.
+set stages {
+    cells    2  {make cells}
+    klvs     3  {make klvs}
+    tests    2  {tclsh tests/all.tcl}
+    signoff  25 {signoff run signoff/rh.toml}
+}
+
+set passed 0
+set failed 0
+set times [list]
+
+proc run_stage {name budget command} {
+    global passed failed times
+    set log [file join build check $name.log]
+    file mkdir [file dirname $log]
+    set limit [expr {2 * $budget * 60}]
+    set start [clock milliseconds]
+    set status [catch {
+        exec timeout -k 10 $limit {*}$command > $log 2>@1
+    } message options]
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    lappend times $name $seconds $budget
+
+    set channel [open $log r]
+    set output [read $channel]
+    close $channel
+    puts $output
+
+    set code 0
+    if {$status} {
+        set errorcode [dict get $options -errorcode]
+        if {[lindex $errorcode 0] eq "CHILDSTATUS"} {
+            set code [lindex $errorcode 2]
+        } else {
+            set code "not started ($message)"
+        }
+    }
+    if {$code == 124} {
+        puts "check: stage $name hit its watchdog after $limit s"
+    } elseif {$code != 0} {
+        puts "check: stage $name failed (exit $code)"
+    }
+    return [list $code $output]
+}
+
+foreach {name budget command} $stages {
+    lassign [run_stage $name $budget $command] code output
+    switch -- $name {
+        tests {
+            # the tests report their own cases
+            if {[regexp {tests: (\d+) passed, (\d+) failed} $output -> good bad]} {
+                incr passed $good
+                incr failed $bad
+                if {$code != 0 && $bad == 0} {
+                    incr failed
+                }
+            } else {
+                puts "check: the tests printed no tally"
+                incr failed
+            }
+        }
+        klvs {
+            if {[regexp {klvs: (\d+) passed, (\d+) failed} $output -> good bad]} {
+                incr passed $good
+                incr failed $bad
+                if {$code != 0 && $bad == 0} {
+                    incr failed
+                }
+            } else {
+                puts "check: the KLayout LVS gate printed no tally"
+                incr failed
+            }
+        }
+        signoff {
+            set verdict [lindex [split [string trim $output] \n] end]
+            if {$code == 0 && [regexp {^SIGNOFF (PASS|OPEN) } $verdict]} {
+                incr passed
+            } else {
+                incr failed
+            }
+        }
+        default {
+            if {$code == 0} {
+                incr passed
+            } else {
+                incr failed
+            }
+        }
+    }
+}
+
+puts "\nopen rows of signoff/pending:"
+set channel [open signoff/pending r]
+foreach line [split [read $channel] \n] {
+    if {[string trim $line] ne "" && [string index [string trimleft $line] 0] ne "#"} {
+        puts "  $line"
+    }
+}
+close $channel
+
+puts "\nstage times:"
+foreach {name seconds budget} $times {
+    puts [format "  %-8s %7.1f s   budget %d min" $name $seconds $budget]
+}
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

@@ -1,0 +1,91 @@
+package require tcltest
+tcltest::configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+    set env(PDK_ROOT) /opt/pdk
+}
+set magic [list magic -dnull -noconsole -rcfile \
+    [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]]
+set run_root [file join $root build tests template]
+file delete -force $run_root
+
+# Draws tc_cell with one case's settings and returns "exit N" and the
+# case's own message, if any.
+proc draw {case} {
+    global magic run_root env
+    set build [file join $run_root $case]
+    file mkdir $build
+    set env(RH_TEST_BUILD) $build
+    set env(RH_TEST_CASE) $case
+    set status [catch {
+        exec {*}$magic tests/cases/template/run_case.tcl < /dev/null 2>@1
+    } output options]
+    set code 0
+    if {$status} {
+        set errorcode [dict get $options -errorcode]
+        if {[lindex $errorcode 0] ne "CHILDSTATUS"} {
+            error "magic did not finish: $output"
+        }
+        set code [lindex $errorcode 2]
+    }
+    set message [lsearch -inline -regexp [split $output \n] {^case }]
+    if {$code == 0 && ![file size [file join $build gds tc_cell.gds]]} {
+        return "exit 0 without a GDS"
+    }
+    return [string trim "exit $code $message"]
+}
+
+proc make_cell {cell} {
+    global magic env
+    if {$cell eq ""} {
+        unset -nocomplain env(RH_CELL)
+    } else {
+        set env(RH_CELL) $cell
+    }
+    set status [catch {
+        exec {*}$magic layout/make_cell.tcl < /dev/null 2>@1
+    } output options]
+    unset -nocomplain env(RH_CELL)
+    set code [expr {$status ? [lindex [dict get $options -errorcode] 2] : 0}]
+    return "exit $code [lsearch -inline -regexp [split $output \n] {^make_cell}]"
+}
+
+tcltest::test template.on_grid {a pin on the grid builds} -body {
+    draw on_grid
+} -result "exit 0"
+
+tcltest::test template.off_grid {a pin 0.005 um off the grid fails} -body {
+    draw off_grid
+} -result "exit 1 case off_grid: tc_cell: pin A at x 0.485 is off the 0.48 um grid"
+
+tcltest::test template.nmos_at_limit {NMOS Activ up to the template's top builds} -body {
+    draw nmos_at_limit
+} -result "exit 0"
+
+tcltest::test template.nmos_over {NMOS Activ 0.005 um above the template's top fails} -body {
+    draw nmos_over
+} -result "exit 1 case nmos_over: tc_cell: NMOS Activ of width 0.625 reaches y 1.135, above the template's 1.130"
+
+tcltest::test template.pmos_at_limit {PMOS Activ down to the template's bottom builds} -body {
+    draw pmos_at_limit
+} -result "exit 0"
+
+tcltest::test template.pmos_over {PMOS Activ 0.005 um below the template's bottom fails} -body {
+    draw pmos_over
+} -result "exit 1 case pmos_over: tc_cell: PMOS Activ of width 1.215 reaches down to y 2.055, below the template's 2.060"
+
+tcltest::test template.wrong_port {a layout port that the schematic lacks fails} -body {
+    draw wrong_port
+} -match glob -result "exit 1 case wrong_port: tc_cell: layout ports {B VDD VSS Y} differ from schematic ports {A VDD VSS Y}"
+
+tcltest::test template.no_cell {make_cell without a cell fails} -body {
+    make_cell ""
+} -result "exit 1 make_cell: RH_CELL is not set"
+
+tcltest::test template.no_generator {make_cell for a cell with no generator fails} -body {
+    make_cell rh_nokit_1
+} -result "exit 1 make_cell: rh_nokit_1: no generator cells/rh_nokit_1/rh_nokit_1.tcl"
+
+tcltest::cleanupTests
