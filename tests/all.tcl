@@ -7,6 +7,11 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 cd $root
 
+# another folder of test files may be named, for the runner's own tests
+if {[llength $argv] > 0} {
+    set here [file normalize [lindex $argv 0]]
+}
+
 proc read_misses {path} {
     set misses [dict create]
     if {![file exists $path]} {

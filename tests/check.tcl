@@ -52,49 +52,36 @@ proc run_stage {name budget command} {
     return [list $code $output]
 }
 
+# stages that report their own tally of cases
+set tallies {
+    klvs  {klvs: (\d+) passed, (\d+) failed}
+    tests {tests: (\d+) passed, (\d+) failed}
+}
+
 foreach {name budget command} $stages {
     lassign [run_stage $name $budget $command] code output
-    switch -- $name {
-        tests {
-            # the tests report their own cases
-            if {[regexp {tests: (\d+) passed, (\d+) failed} $output -> good bad]} {
-                incr passed $good
-                incr failed $bad
-                if {$code != 0 && $bad == 0} {
-                    incr failed
-                }
-            } else {
-                puts "check: the tests printed no tally"
+    if {[dict exists $tallies $name]} {
+        if {[regexp [dict get $tallies $name] $output -> good bad]} {
+            incr passed $good
+            incr failed $bad
+            if {$code != 0 && $bad == 0} {
                 incr failed
             }
+        } else {
+            puts "check: stage $name printed no tally"
+            incr failed
         }
-        klvs {
-            if {[regexp {klvs: (\d+) passed, (\d+) failed} $output -> good bad]} {
-                incr passed $good
-                incr failed $bad
-                if {$code != 0 && $bad == 0} {
-                    incr failed
-                }
-            } else {
-                puts "check: the KLayout LVS gate printed no tally"
-                incr failed
-            }
+    } elseif {$name eq "signoff"} {
+        set verdict [lindex [split [string trim $output] \n] end]
+        if {$code == 0 && [regexp {^SIGNOFF (PASS|OPEN) } $verdict]} {
+            incr passed
+        } else {
+            incr failed
         }
-        signoff {
-            set verdict [lindex [split [string trim $output] \n] end]
-            if {$code == 0 && [regexp {^SIGNOFF (PASS|OPEN) } $verdict]} {
-                incr passed
-            } else {
-                incr failed
-            }
-        }
-        default {
-            if {$code == 0} {
-                incr passed
-            } else {
-                incr failed
-            }
-        }
+    } elseif {$code == 0} {
+        incr passed
+    } else {
+        incr failed
     }
 }
 

@@ -85,7 +85,7 @@ tcltest::test template.no_cell {make_cell without a cell fails} -body {
 } -result "exit 1 make_cell: RH_CELL is not set"
 
 tcltest::test template.no_generator {make_cell for a cell with no generator fails} -body {
-    make_cell rh_nokit_1
-} -result "exit 1 make_cell: rh_nokit_1: no generator cells/rh_nokit_1/rh_nokit_1.tcl"
+    make_cell rh_missing_1
+} -result "exit 1 make_cell: rh_missing_1: no generator cells/rh_missing_1/rh_missing_1.tcl"
 
 tcltest::cleanupTests

@@ -1,0 +1,5 @@
+package require tcltest
+tcltest::configure {*}$argv
+tcltest::test case.good {one passing case} -body {expr {1 + 1}} -result 2
+tcltest::test case.bad {one failing case, listed as a miss} -body {expr {1 + 1}} -result 3
+tcltest::cleanupTests
