@@ -21,13 +21,11 @@ namespace eval rh {
     variable nwell_top 4.20
     variable nwell_overhang 0.24
     variable contact 0.16
-    variable contact_enclosure 0.07
     variable metal_endcap 0.05
     variable poly_pad 0.30
     variable poly_width 0.13
     variable tap_to_fet 0.33
     variable nwell_enclosure 0.31
-    variable contact_to_activ 0.14
     variable landing_x 0.29
     variable landing_y 0.21
     variable via_size 0.20
@@ -66,20 +64,16 @@ proc rh::setup {} {
     variable tap_to_fet
     variable nwell_edge
     variable nwell_enclosure
-    variable pad_low
-    variable pad_high
-    variable contact
-    variable contact_to_activ
+    variable contacts_per_site
 
     hardening::load [file join $root rules hardening.tcl]
     set band_height_vss [hardening::value RH.TAP.1 height]
     set band_height_vdd [hardening::value RH.TAP.2 height]
-    hardening::value RH.TAP.3 contacts_per_site
+    set contacts_per_site [hardening::value RH.TAP.3 contacts_per_site]
     set nmos_reach [hardening::value RH.TAP.4 nmos_distance]
     set pmos_reach [hardening::value RH.TAP.4 pmos_distance]
     set well_space [hardening::value RH.NW.1 space]
     set endcap [hardening::value RH.GAT.1 endcap]
-    hardening::value RH.OUT.1 space
 
     set vss_band_top [expr {$band_height_vss / 2.0}]
     set vdd_band_bottom [expr {$row_height - $band_height_vdd / 2.0}]
@@ -88,9 +82,10 @@ proc rh::setup {} {
     set pmos_top [expr {$vdd_band_bottom - $tap_to_fet}]
     set pmos_bottom_min [expr {max($nwell_edge + $nwell_enclosure, $vdd_band_bottom - $pmos_reach)}]
 
-    # two rows of poly contacts between the device rows
-    set pad_low [expr {$nmos_top_max + $contact_to_activ + $contact / 2.0}]
-    set pad_high [expr {$pmos_bottom_min - $contact_to_activ - $contact / 2.0}]
+    # a 0.48 um site holds one contact with Cnt.b to its neighbours
+    if {$contacts_per_site != 1} {
+        error "rules/hardening.tcl: rule RH.TAP.3 asks for $contacts_per_site contacts a site; the template's 0.48 um sites hold one"
+    }
 }
 
 proc rh::begin {name sites} {

@@ -15,7 +15,7 @@ All devices are sg13_lv_nmos and sg13_lv_pmos with L = 0.13 um at VDD = 1.2 V. E
 
 ## Row template
 
-layout/template.tcl draws the parts that every cell shares and reads every hardening value from rules/hardening.tcl.
+layout/template.tcl draws the parts that every cell shares and reads its hardening values (RH.TAP.1 to RH.TAP.4, RH.NW.1 and RH.GAT.1) from rules/hardening.tcl.
 
 | feature | place (um from the cell's lower left corner) |
 |---|---|
