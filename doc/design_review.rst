@@ -3,15 +3,18 @@ Design review
 
 The plan of the library was reviewed before design work began. Each finding
 below gives the failing case, its severity, the fix taken into the design and
-the test or run that covers it. The status column says whether that test or
-run exists in the repository today. DR1 to DR11 come from the review of the
-plan. DR12 was found when the first cells met signoff's abutment check, and
-DR13 and DR14 come from a second reading of the plan and the specification,
-in which nothing was simulated.
+the test or run that covers it. DR1 to DR11 come from that first review. DR12
+was found when the first cells met signoff's abutment check, and DR13 and DR14
+come from a second reading of the plan. DR15 was found by a routing probe of
+the first cells beside kit cells, and DR16 by a side-by-side probe of the
+kit's cells against the kit's own Liberty. DR17 to DR21 come from a review of
+the revised plan, DR22 from a schematic probe of the adder against a mirror
+adder, and DR23 to DR27 from a review of the fixes DR17 to DR22. The status
+column says whether the covering test or run exists in the repository today.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 30 8 28 20 8
+   :widths: 5 28 7 27 16 17
 
    * - id
      - failing case
@@ -20,93 +23,108 @@ in which nothing was simulated.
      - covered by
      - status
    * - DR1
-     - The block instantiates rh_fa_1, but the ihp-sg13g2 platform reads
-       ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS, not ADDITIONAL_LIBS, so
-       Yosys stops at hierarchy -check, and repair and buffer removal may
-       resize or delete rh cells.
+     - The block instantiates rh_fa_1, but the ihp-sg13g2 platform builds its
+       Liberty lists from ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS and
+       never reads ADDITIONAL_LIBS. Yosys then stops at hierarchy -check, and
+       the flow's repair and buffer removal may resize or delete rh cells.
      - high
      - The rh Liberty goes into ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS,
        and PRE_FLOORPLAN_TCL sets dont_touch on every rh instance.
      - the first block run, with signoff's routed check finding every rh cell
-     - not yet built
+     - not yet built (the block)
    * - DR2
-     - Spacing from a net's Activ to any other net's Activ is one gate length
-       (0.13 um) for nearly every adder node, so it says nothing about charge
-       sharing.
+     - Taken as the distance from a net's Activ to any other net's Activ, the
+       spacing is 0.13 um (one gate length) for nearly every node of both
+       adders, so it says nothing about charge sharing.
      - medium
      - Spacing is measured across field oxide to other diffusion islands, and
        neighbours that share a gate are listed apart.
-     - the spacing script's test on a layout of known geometry
+     - the spacing script's test on a layout of known geometry with both
+       kinds of neighbour
      - not yet built
    * - DR3
      - RH.TAP.2 claimed a well tie within 1 um of every PMOS, but PMOS Activ
        from y 2.06 lies 1.54 um from the band at 3.60.
      - medium
-     - The reason states 1.6 um, and RH.TAP.4 checks both tie distances.
+     - The reason now states 1.6 um, which the template meets, and a new rule
+       RH.TAP.4 checks both tie distances.
      - RH.TAP.4 in the hardening deck, with cases just past 1.0 and 1.6 um
-     - the rule is in rules/hardening.tcl and the template places NMOS Activ
-       at most 1.0 um and PMOS Activ at most 1.6 um from its band; the deck is
-       not yet built
+     - RH.TAP.4 is in rules/hardening.tcl, and the template places NMOS Activ
+       at most 1.0 um and PMOS Activ at most 1.6 um from its band
+       (tests/template.test has devices just inside and just past each
+       edge). The hardening deck is not yet built.
    * - DR4
      - rh_fa_1 cannot meet its critical-charge target before other cells
-       start, because the mirror adder and the upset bench came after the
-       first block.
+       start, because the mirror adder and the upset bench came only after
+       the first block.
      - high
-     - rh_famirror_1 and the upset bench are built with rh_fa_1, and the
-       first block holds a duplicate accumulator of mirror adders.
-     - the upset bench at tt and ss in CI, specification row qcrit_ratio
+     - rh_famirror_1 and the upset bench are built with rh_fa_1 and are part
+       of its check. The first block holds a duplicate accumulator of mirror
+       adders.
+     - the upset bench run at tt and ss in CI, specification row qcrit_ratio
      - not yet built
    * - DR5
      - The KLayout LVS gate passed a cell whose CDL had NMOS w=0.50u against
        0.74u drawn, because run_lvs.py logs a mismatch and exits 0, and with
        no netlist it only extracts and also exits 0.
      - high
-     - A cell passes only on the comparison's own match line in its log.
-     - tests/klvs.test: a CDL with the NMOS 0.50u wide against 0.62u drawn
-       must fail, as must a swapped pin, a garbled CDL and a missing GDS or
-       CDL
-     - exists
+     - A cell passes only on the comparison's own match result.
+     - a test case with a wrong device width, which must fail
+     - exists (tests/klvs.test). A CDL with the NMOS 0.50u wide against
+       0.65u drawn must fail, as must a swapped pin, a garbled CDL and a
+       missing GDS or CDL.
    * - DR6
      - Characterising the library as 49-copy decks took about 36 minutes a
-       corner in a stand-in, against a 10-minute budget.
+       corner in a stand-in, against a 10-minute budget, because every copy
+       is solved at the fastest copy's time step.
      - high
-     - One deck load for each cell, the grid walked with alterparam, both
-       edges in one transient with a window set by the point.
+     - The deck of each cell is loaded once and the grid is walked with
+       alterparam. Both edges run in one transient with a window set by the
+       point, and every side state is simulated at every grid point (DR14).
+       The budget is 10 minutes a corner, measured first on rh_fa_1 at ss.
      - the stage time printed by CI, measured on two cores
      - not yet built
    * - DR7
      - The upset bench with a 0 to 100 fC bracket and 16 halvings on 96
-       copies of rh_fa_1 came close to signoff's 30-minute bench limit.
+       copies of rh_fa_1 took about 12.5 minutes at one corner, or about 30
+       CPU-minutes with all cells, close to signoff's 30-minute bench limit.
      - high
-     - A 0 to 20 fC bracket doubled at most three times, then 10 halvings,
-       one worker for each core, and a budget of 10 CPU-minutes a corner.
+     - A 0 to 20 fC bracket is doubled at most three times and then halved 10
+       times, split over one worker for each core. The budget is 10
+       CPU-minutes a corner, measured, and the bench's minutes setting is
+       taken from it.
      - the bench's time in the signoff log, measured on two cores
      - not yet built
    * - DR8
-     - The CI budget on two cores was the 8-core figure doubled, although
-       stages that spread over eight workers slow by up to four times on two.
+     - The CI budget on two cores was the 8-core figure doubled, but stages
+       that spread over eight workers slow by up to four times on two. With
+       the stand-in timings the total reached about 89 minutes against 60.
      - high
-     - Budgets are measured on two cores (taskset -c 0,1), and the block flow
-       runs beside characterisation.
-     - a CI run under taskset -c 0,1 with every stage's time printed
-     - make check prints every stage's time; the budget of the full flow is
-       not yet measured
+     - Budgets are measured on two cores (taskset -c 0,1) and the budget
+       table is revised from them. The block flow runs beside
+       characterisation on the committed views.
+     - a CI run under taskset -c 0,1, with every stage's time printed
+     - make check prints every stage's time. The stages of characterisation,
+       the block and the upset bench are not built or measured.
    * - DR9
      - The hand check of 6.0 fC on a 10 fF node cannot hold while the node
-       also carries the bench's load inverter (7.7 fC).
+       also carries the bench's load inverter (2.87 fF), which gives 7.7 fC.
      - medium
-     - The hand check uses a bare capacitor held through 1 GOhm and expects
-       C.VDD/2 at the corner's VDD.
+     - The hand check uses a bare capacitor with no load, held through
+       1 GOhm, and expects C.VDD/2 at the corner's VDD.
      - the bench's hand-check test at tt and ss
      - not yet built
    * - DR10
      - After an error ngspice -p waits for its next command, so a driver that
-       reads until its measures appear hangs on a garbled netlist.
+       reads until its measures appear hangs on a garbled netlist until the
+       platform stops CI at 120 minutes.
      - medium
-     - Every command is followed by an echoed marker that the driver reads
-       to, and every stage has a watchdog at twice its budget.
-     - the characteriser's garbled-netlist test; the stage watchdogs
-     - the watchdogs of make check exist; the characteriser is not yet built
+     - Every command is followed by an echoed marker, and the driver reads to
+       the marker. Every stage has a watchdog at twice its budget that fails
+       the stage by name.
+     - the characteriser's garbled-netlist test, which must fail promptly
+     - The stage watchdogs of make check exist. The characteriser is not yet
+       built.
    * - DR11
      - Pins on the 0.48 um grid meet the platform's Metal2 tracks (0.42 um in
        x) only every 3.36 um.
@@ -114,48 +132,228 @@ in which nothing was simulated.
      - The block gives MAKE_TRACKS 0.48 um in x and 0.42 um in y, and the
        core origin lies on the 0.48 um grid.
      - the first block's routing with no router violation
-     - the template refuses a pin off the 0.48 um grid
-       (tests/template.test); the block is not yet built
+     - The template refuses a pin off the 0.48 um grid (tests/template.test).
+       The block is not yet built.
    * - DR12
-     - The 0.36 um tie bands of RH.TAP.1 do not abut every kit cell. Beside
-       sg13g2_fill_1 the band's end leaves a 0.16 um Activ notch against the
-       fill cell's tap strip (Act.b asks 0.21 um), and its pSD comes 0.13 um
-       from that strip's N+ Activ (pSD.d asks 0.18 um). Across a shared rail
-       the band comes 0.205 um from the Activ of sg13g2_dfrbpq_1. A band
-       drawn 0.30 um high, as in the kit's cells, passes the same check, and
-       a band of 0.36 um moved wholly into the cell's own row clears the
-       flip-flop but not the fill cell.
+     - Beside the tap strip of sg13g2_fill_1, the 0.36 um tie bands of the
+       first plan leave a 0.16 um Activ notch (Act.b asks 0.21 um) and a
+       0.13 um space from pSD to N+ Activ (pSD.d asks 0.18 um). Across a
+       shared rail they come 0.205 um from the Activ of sg13g2_dfrbpq_1
+       (Act.b). A 0.30 um band passes the same check.
      - high
-     - Open. Meeting both the rule and the abutment needs a change of
-       RH.TAP.1 at the cell's sides or rh fill cells in place of the kit's,
-       which is a decision on the specification, so RH.TAP.1 stands at 0.36
-       um and the failing items are listed.
-     - signoff's abutment check, items rows_3.78um/Act.b and
-       rows_3.78um/pSD.d
-     - open in signoff/pending
+     - The bands take exactly the kit's profile (Activ from y -0.15 to 0.15
+       and from 3.63 to 3.93). RH.TAP.1 and RH.TAP.2 ask for a band at least
+       0.30 um high and continuous over the full width. The band's height
+       buys no hardening, because the current of a strike crosses the PWell
+       from the device to the near edge of the band, which the 0.33 um
+       spacing and RH.TAP.4 fix. The row height goes to device width
+       instead. The narrowed-band fault was planned as one band narrowed to
+       0.20 um over one site, which the kit's DRC was taken to pass (DR19
+       corrects this).
+     - signoff's abutment check with every kit cell, and the hardening
+       deck's cases at 0.295 and 0.30 um
+     - The bands have the kit's profile, and signoff's abutment check in
+       make check passes both cells beside the kit's cells. The hardening
+       deck's cases at 0.295 and 0.30 um are not yet built.
    * - DR13
-     - seu.qcrit_ratio divides rh_fa_1's least critical charge by that of
-       rh_famirror_1, which the project draws itself, and no rule sizes the
+     - seu.qcrit_ratio divides the least charge of rh_fa_1 by that of
+       rh_famirror_1, which the project draws itself, and no rule sized the
        mirror adder. Halving every width of the mirror adder about halves its
-       least charge, which would pass the row with rh_fa_1 no harder than
-       before.
+       least charge and passes the row with rh_fa_1 no harder than before.
      - high
-     - rh_famirror_1 has the same output inverters as rh_fa_1, and its
-       stacks are sized by the same ss fanout-of-four rule to no greater
-       delay. These sizes are fixed before the ratio is first run.
-     - the upset bench, with the mirror adder's sizes and delays printed
-       beside the ratio
-     - not yet built; the rule stands in the row plan:cell:rh_famirror_1
+     - rh_famirror_1 has the output inverters of rh_fa_1, and its stacks are
+       sized by the same ss fanout-of-four rule to no greater delay. These
+       sizes are fixed before the ratio is first run, and the bench prints
+       the sizes and delays of both adders beside the ratio.
+     - the sizes and delays printed by the upset bench, and the mirror
+       adder's datasheet
+     - not yet built. The rule stands in the pending row
+       plan:cell:rh_famirror_1.
    * - DR14
-     - Side states chosen at the grid's centre only can make XOR and adder
-       tables optimistic elsewhere. An input whose switching point is 50 mV
-       off VDD/2 moves its edges by about 1 ps at the fastest slew and 174 ps
-       at the slowest, so the slowest state at the centre need not be the
-       slowest at the ends of the slew index.
+     - Side states chosen only at the grid's centre make XOR and adder tables
+       optimistic elsewhere. An input whose switching point is 50 mV off
+       VDD/2 moves its edges by about 1 ps at the fastest slew and 174 ps at
+       the slowest, so the slowest state at the centre need not be the
+       slowest at the ends. signoff's arcs check asks that a delay be that of
+       the slowest side state its when condition allows.
      - medium
-     - Every side state and input edge is simulated at every grid point and
-       the slowest kept there, or each state gets its own timing group. The
-       transient count and the CI budget are recomputed with it.
-     - the characteriser's test of the slowest-state choice at grid points
-       other than the centre
-     - not yet built; the rule stands in the row plan:views:liberty
+     - Every side state is simulated at every grid point. As in the kit's
+       Liberty, each state has its own arc with when and sdf_cond, and the
+       default arc holds the slowest state at each point. This comes to about
+       4,200 transients a corner.
+     - the characteriser's test with unequal state delays in both orders at a
+       corner of the grid, and signoff's arcs check
+     - not yet built. The rule stands in the pending row plan:views:liberty.
+   * - DR15
+     - Calling set_dont_touch before the power grid makes the grid step skip
+       the rh instances (ODB-0383), so their VDD and VSS pins stay
+       unconnected, and only LVS of the routed block would show it. The same
+       probe found pin access clean on the platform's own tracks (DR11 needs
+       no MAKE_TRACKS so far), and the only DRC errors of the routed block
+       lay at the 0.36 um tie bands (DR12).
+     - high
+     - PRE_FLOORPLAN_TCL connects power (global_connect) before it sets
+       dont_touch.
+     - signoff's routed check (LVS of the routed block)
+     - not yet built (the block)
+   * - DR16
+     - With a straight-ramp input of 0.0966 ns and a 0.0234 pF load,
+       sg13g2_inv_1 reads 9% to 14% fast against its tables at tt (cell_fall
+       103.0 ps against 117.9 ps), and sg13g2_xor2_1 reads up to 7% fast. An
+       input driven by a kit inverter tuned to the same slew agrees within
+       4%. rh tables made with a straight ramp would therefore be optimistic
+       beside the kit's in a mixed block.
+     - medium
+     - The characteriser's input edge is the normalised output edge of a kit
+       inverter, scaled to each slew index, and signoff gets the same shape
+       as its [models] waveform.
+     - a test that the characteriser's driver reproduces one table entry of
+       the kit's sg13g2_inv_1 within 5%, and signoff's arcs check
+     - not yet built
+   * - DR17
+     - The record of DR7 gives about 44 s a bracket round for 96 copies of
+       rh_fa_1. With up to 4 bracket rounds and 10 halvings, rh_fa_1 alone
+       needs about 10 CPU-minutes a corner, and a stand-in of 48 rh_xor2_1
+       copies scaled to all eight cells gives about 22 CPU-minutes against
+       10.
+     - high
+     - The search takes 7 halvings (0.16 fC in the first bracket), a window
+       from the pulse to 1 ns after it and a step limit fixed by a test
+       against a finer step. The budget is 12 CPU-minutes a corner, measured
+       on two cores. The window and step are cut before any cell, node or
+       state.
+     - the bench's CPU time per corner in the CI budget
+     - not yet built
+   * - DR18
+     - At 85 transients a point over 49 points a corner takes 4,165
+       transients, about 625 s at 0.15 s each, which exceeds the 600 s budget
+       before any capacitance, leakage or power run. A step limit of slew/20
+       in place of the loose one makes each transient 0.6 s.
+     - medium
+     - Liberty gets 12 minutes a corner, and the block flow gets its own 8
+       minutes after it (49 minutes planned on two cores). The step limit is
+       the loosest that keeps every delay within 1 ps of a run at a quarter
+       of the step, as a test shows (DR23 replaces this rule).
+     - the characteriser's step test and the stage time on two cores
+     - not yet built
+   * - DR19
+     - The narrowed-band fault as first planned (a band 0.20 um high over one
+       site) leaves its pSD 0.26 um wide, and the kit's DRC reports pSD.a
+       (0.31 um), so the claim that only the project's deck catches it was
+       false.
+     - medium
+     - The fault narrows the band to 0.26 um (pSD 0.32 um) over one site and
+       removes the contact of that site, and the kit's DRC passes it.
+       RH.TAP.3 then fires as well, so the fault names RH.TAP.1 in its says
+       entry.
+     - the fault's test that the kit's DRC passes the patched cell and that
+       make hardening names RH.TAP.1
+     - not yet built. It waits for the hardening deck (pending row
+       plan:fault:narrow_tap_band).
+   * - DR20
+     - signoff takes one rising [models] waveform and mirrors it for falling
+       inputs, while the two output edges of the kit inverter differ (the 20%
+       to 50% share is 0.454 falling and 0.427 rising, and the rise has a
+       longer tail). This is worth a few percent of delay at large slews.
+     - low
+     - The characteriser uses the rising output edge of the kit inverter for
+       both directions, mirrored as signoff mirrors it. The kit-table test
+       checks one rising-input and one falling-input entry.
+     - the characteriser's kit-table test
+     - not yet built
+   * - DR21
+     - The tie band of the kit's profile moves NMOS Activ down to 0.48 um and
+       PMOS Activ up to 3.30 um, but rh_xor2_1 placed its contacts at fixed
+       heights, so they lose their Activ enclosure (Cnt.c 0.07 um, with 13
+       errors in the cell and 260 in abutment).
+     - medium
+     - Contact columns take their spans from the Activ edges that the
+       template returns, and the template stops with an error when a contact
+       lies less than 0.07 um inside its Activ.
+     - the template's test of a contact just outside and just inside the
+       enclosure
+     - exists. The template takes contact spans from the Activ edges it
+       returns and stops with an error when a contact lies less than 0.07 um
+       inside its Activ. tests/template.test has a contact just inside and
+       just outside the enclosure.
+   * - DR22
+     - The schematic probe set rh_fa_1 against a 28-transistor mirror adder
+       with the same output inverters at tt and ss. With single-finger
+       branches, the multiplexer nodes SN and CON (two pass stages behind the
+       input inverters) are the weakest nodes of rh_fa_1, and its least
+       charge lies below that of the mirror adder, whose weakest nodes are
+       its outputs. seu.qcrit_ratio would therefore fail. Narrower branches
+       make it worse, wider input inverters barely help, and a keeper makes
+       CI to CO about three times slower.
+     - high
+     - The SN and CON branches have two fingers, which moves the weakest node
+       of rh_fa_1 to its outputs. Two adders with equal output inverters then
+       share their weakest node, and the ratio cannot rise far above 1.0.
+       The bench therefore also compares rh_fa_1 with the kit-built adder
+       (and2, two xor2 and a21o), and the project binds that ratio at 1.0 or
+       more. The budget of the bench grows to 14 CPU-minutes a corner.
+     - qcrit_ratio and qcrit_ratio_kitfa of the upset bench at tt and ss
+     - not yet built
+   * - DR23
+     - The step rule of DR18 (within 1 ps of a run at a quarter of the step)
+       forces steps of slew/16 to slew/64 at slews of 0.64 ns and more. The
+       mean transient is then about 0.235 s, and a corner takes about 16.5
+       minutes against 12. At 2.507 ns and 0.108 pF the rule also accepted
+       slew/4 by chance while slew/8 read 5 ps away.
+     - medium
+     - Every delay and slew agrees with runs at a half and a quarter of the
+       step within 0.5% or 1 ps, whichever is larger, which is ten times
+       inside the tolerance of signoff's arcs check. This is shown at the
+       slowest and fastest grid corners.
+     - the characteriser's step test and the Liberty stage time on two cores
+     - not yet built
+   * - DR24
+     - With the search of the plan, rh_fa_1, the mirror adder and the
+       kit-built adder took 319, 317 and 299 CPU-seconds at ss in a stand-in.
+       With the small cells this comes to about 18 CPU-minutes a corner,
+       against 14.
+     - high
+     - A node stops halving once its bracket lies wholly above twice the
+       least charge found so far in its cell, and it is printed with that
+       bracket. The budget is 14 CPU-minutes a corner, measured.
+     - the bench's CPU time in the CI budget
+     - not yet built
+   * - DR25
+     - After DR13 and DR22 the weakest node of both adders is the same output
+       inverter into the same load, and the margins of the probe are two
+       steps of 0.156 fC. With rh_fa_1 at 12.66 fC and the mirror adder at
+       12.70 fC, both report 12.8125 fC. The ratio reads 1.000, the row
+       passes and the misses list is empty, although rh_fa_1 is lower.
+     - high
+     - Ratios are taken from the brackets, as the lower end of the
+       numerator's bracket over the upper end of the denominator's.
+       Overlapping nodes are halved up to 4 more times, and a ratio still
+       undecided counts as not met. The same holds for the kit comparison
+       rows.
+     - the bench's test with two charges inside one step, which must not
+       pass
+     - not yet built
+   * - DR26
+     - The 2% of the hand check is finer than the search's step of 0.156 fC
+       (2.6% of 6 fC). The check passes today only by where the grid falls,
+       and at 1.1 V in the next release a correct search reports 5.625 fC
+       against 5.5 fC (+2.3%).
+     - low
+     - The check passes when C.VDD/2 lies inside the final bracket widened by
+       1%.
+     - the bench's hand-check test at tt, ss and 1.1 V
+     - not yet built
+   * - DR27
+     - The built rh_xor2_1 fails the row that the plan now binds. On
+       extracted netlists at ss its least charge is 8.32 fC (X high, held by
+       a 0.67 um output PMOS) against 8.63 fC for sg13g2_xor2_1, a ratio of
+       0.964.
+     - medium
+     - The output inverters of rh_xor2_1 take the full device heights in the
+       tie-band change, and the row stays in signoff/pending until the bench
+       shows it met.
+     - seu.qcrit_ratio_xor2 at tt and ss
+     - The output inverters of rh_xor2_1 now take the full device heights
+       (NMOS 0.65 um, PMOS 1.24 um). seu.qcrit_ratio_xor2 is not yet
+       measured, and the row stays in signoff/pending
+       (plan:spec:qcrit_ratio_xor2).

@@ -5,12 +5,15 @@
 namespace eval rh {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
-    # where schematics are read and views written; a test may set these first
+    # where rules and schematics are read and views written; a test may set these first
     if {![info exists ::rh::build]} {
         variable build [file join $root build]
     }
     if {![info exists ::rh::schematics]} {
         variable schematics [file join $root cells]
+    }
+    if {![info exists ::rh::rules]} {
+        variable rules [file join $root rules hardening.tcl]
     }
 
     # kit row and rules that fix the template's stack
@@ -20,7 +23,9 @@ namespace eval rh {
     variable nwell_edge 1.75
     variable nwell_top 4.20
     variable nwell_overhang 0.24
+    variable band_height 0.30
     variable contact 0.16
+    variable contact_enclosure 0.07
     variable metal_endcap 0.05
     variable poly_pad 0.30
     variable poly_width 0.13
@@ -37,6 +42,7 @@ namespace eval rh {
 
     variable cell ""
     variable width 0
+    variable diffusions [list]
 }
 
 source [file join $rh::root rules read.tcl]
@@ -52,9 +58,8 @@ proc rh::paint_box {layer x1 y1 x2 y2} {
 
 # read the rules and derive the vertical stack from them
 proc rh::setup {} {
-    variable root
-    variable band_height_vss
-    variable band_height_vdd
+    variable rules
+    variable band_height
     variable nmos_bottom
     variable nmos_top_max
     variable pmos_top
@@ -66,17 +71,24 @@ proc rh::setup {} {
     variable nwell_enclosure
     variable contacts_per_site
 
-    hardening::load [file join $root rules hardening.tcl]
-    set band_height_vss [hardening::value RH.TAP.1 height]
-    set band_height_vdd [hardening::value RH.TAP.2 height]
+    hardening::load $rules
+    set band_min_vss [hardening::value RH.TAP.1 min_height]
+    set band_min_vdd [hardening::value RH.TAP.2 min_height]
     set contacts_per_site [hardening::value RH.TAP.3 contacts_per_site]
     set nmos_reach [hardening::value RH.TAP.4 nmos_distance]
     set pmos_reach [hardening::value RH.TAP.4 pmos_distance]
     set well_space [hardening::value RH.NW.1 space]
     set endcap [hardening::value RH.GAT.1 endcap]
 
-    set vss_band_top [expr {$band_height_vss / 2.0}]
-    set vdd_band_bottom [expr {$row_height - $band_height_vdd / 2.0}]
+    # the bands keep the kit's profile, because no other height abuts every kit cell
+    foreach {rule minimum} [list RH.TAP.1 $band_min_vss RH.TAP.2 $band_min_vdd] {
+        if {$band_height < $minimum - 1e-6} {
+            error "$rules: rule $rule asks for a band at least [format %.3f $minimum] um high; the kit's band profile is [format %.3f $band_height] um"
+        }
+    }
+
+    set vss_band_top [expr {$band_height / 2.0}]
+    set vdd_band_bottom [expr {$row_height - $band_height / 2.0}]
     set nmos_bottom [expr {$vss_band_top + $tap_to_fet}]
     set nmos_top_max [expr {min($nwell_edge - $well_space, $vss_band_top + $nmos_reach)}]
     set pmos_top [expr {$vdd_band_bottom - $tap_to_fet}]
@@ -84,7 +96,7 @@ proc rh::setup {} {
 
     # a 0.48 um site holds one contact with Cnt.b to its neighbours
     if {$contacts_per_site != 1} {
-        error "rules/hardening.tcl: rule RH.TAP.3 asks for $contacts_per_site contacts a site; the template's 0.48 um sites hold one"
+        error "$rules: rule RH.TAP.3 asks for $contacts_per_site contacts a site; the template's 0.48 um sites hold one"
     }
 }
 
@@ -94,8 +106,7 @@ proc rh::begin {name sites} {
     variable site
     variable row_height
     variable rail_half
-    variable band_height_vss
-    variable band_height_vdd
+    variable band_height
     variable nwell_edge
     variable nwell_top
     variable nwell_overhang
@@ -107,6 +118,7 @@ proc rh::begin {name sites} {
     }
     set cell $name
     set width [expr {$sites * $site}]
+    variable diffusions [list]
 
     drc off
     cellname rename (UNNAMED) $name
@@ -119,10 +131,9 @@ proc rh::begin {name sites} {
     paint_box metal1 0 [expr {$row_height - $rail_half}] $width [expr {$row_height + $rail_half}]
 
     # tie bands, a contact at the centre of every site
-    set half_vss [expr {$band_height_vss / 2.0}]
-    set half_vdd [expr {$band_height_vdd / 2.0}]
-    paint_box psd 0 -$half_vss $width $half_vss
-    paint_box nsd 0 [expr {$row_height - $half_vdd}] $width [expr {$row_height + $half_vdd}]
+    set half_band [expr {$band_height / 2.0}]
+    paint_box psd 0 -$half_band $width $half_band
+    paint_box nsd 0 [expr {$row_height - $half_band}] $width [expr {$row_height + $half_band}]
     set half_contact [expr {$contact / 2.0}]
     for {set index 0} {$index < $sites} {incr index} {
         set x [expr {($index + 0.5) * $site}]
@@ -140,33 +151,48 @@ proc rh::begin {name sites} {
     variable psd_overhang
     variable psd_bottom
     variable psd_top_gap
-    set top [expr {$row_height - $half_vdd - $psd_top_gap}]
+    set top [expr {$row_height - $half_band - $psd_top_gap}]
     property MASKHINTS_PSD [list [um -$psd_overhang] [um $psd_bottom] \
         [um [expr {$width + $psd_overhang}]] [um $top]]
 }
 
-# NMOS Activ from x1 to x2, w high from the row's lower edge
+# NMOS Activ from x1 to x2, w high from the row's lower edge; returns its
+# lower and upper edge
 proc rh::ndiff {x1 x2 w} {
     variable nmos_bottom
     variable nmos_top_max
     variable cell
+    variable diffusions
     set top [expr {$nmos_bottom + $w}]
     if {$top > $nmos_top_max + 1e-6} {
         error "$cell: NMOS Activ of width $w reaches y [format %.3f $top], above the template's [format %.3f $nmos_top_max]"
     }
     paint_box ndiff $x1 $nmos_bottom $x2 $top
+    lappend diffusions [list ndc $x1 $nmos_bottom $x2 $top]
+    return [list $nmos_bottom $top]
 }
 
-# PMOS Activ from x1 to x2, w high from the row's upper edge
+# PMOS Activ from x1 to x2, w high from the row's upper edge; returns its
+# lower and upper edge
 proc rh::pdiff {x1 x2 w} {
     variable pmos_top
     variable pmos_bottom_min
     variable cell
+    variable diffusions
     set bottom [expr {$pmos_top - $w}]
     if {$bottom < $pmos_bottom_min - 1e-6} {
         error "$cell: PMOS Activ of width $w reaches down to y [format %.3f $bottom], below the template's [format %.3f $pmos_bottom_min]"
     }
     paint_box pdiff $x1 $bottom $x2 $pmos_top
+    lappend diffusions [list pdc $x1 $bottom $x2 $pmos_top]
+    return [list $bottom $pmos_top]
+}
+
+# the longest contact span that Cnt.c allows between two Activ edges
+proc rh::span {edges} {
+    variable contact_enclosure
+    lassign $edges bottom top
+    return [list [expr {$bottom + $contact_enclosure}] [expr {$top - $contact_enclosure}]]
 }
 
 # a straight vertical gate centred at x from y1 to y2; y1 and y2 already hold the endcap
@@ -197,9 +223,40 @@ proc rh::contact_column {type x y1 y2} {
     variable contact
     variable metal_endcap
     set half [expr {$contact / 2.0}]
+    enclosed $type [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
     paint_box $type [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
     paint_box metal1 [expr {$x - $half}] [expr {$y1 - $metal_endcap}] \
         [expr {$x + $half}] [expr {$y2 + $metal_endcap}]
+}
+
+# A contact column must lie Cnt.c inside one Activ rectangle drawn before it,
+# because Magic would otherwise grow the Activ around it without a word.
+proc rh::enclosed {type x1 y1 x2 y2} {
+    variable diffusions
+    variable contact_enclosure
+    variable cell
+    set kind [dict get {ndc NMOS pdc PMOS} $type]
+    set best ""
+    foreach diffusion $diffusions {
+        lassign $diffusion drawn left bottom right top
+        if {$drawn ne $type} {
+            continue
+        }
+        set margin [expr {min($x1 - $left, $y1 - $bottom, $right - $x2, $top - $y2)}]
+        if {$best eq "" || $margin > $best} {
+            set best $margin
+        }
+    }
+    set place [format "x %.3f to %.3f, y %.3f to %.3f" $x1 $x2 $y1 $y2]
+    if {$best eq ""} {
+        error "$cell: $kind contact at $place lies on no $kind Activ"
+    }
+    if {$best < $contact_enclosure - 1e-6} {
+        if {$best < 0} {
+            error "$cell: $kind contact at $place reaches [format %.3f [expr {-$best}]] um outside its Activ"
+        }
+        error "$cell: $kind contact at $place lies [format %.3f $best] um inside its Activ, less than Cnt.c's [format %.2f $contact_enclosure]"
+    }
 }
 
 # poly contact centred at (x, y) with its pad; the pad reaches the gate at

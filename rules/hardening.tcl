@@ -2,15 +2,15 @@
 # template and the add-on DRC deck alike. Lengths are in um.
 
 rule RH.TAP.1 {
-    height 0.36
-    kit {Kit cells draw a 0.30 um substrate tie band, and LU.b allows 20 um from NMOS Activ to a tie.}
-    reason {A substrate tie band under VSS, continuous over the full width, puts a tie within 1 um of every NMOS and bounds the PWell resistance that the current of a strike sees.}
+    min_height 0.30
+    kit {Most kit cells draw such a band, but no kit rule asks for one, and LU.b allows 20 um from NMOS Activ to a tie.}
+    reason {A substrate tie band under VSS, continuous over the full width with Activ at least 0.30 um high everywhere, cannot be interrupted by any cell of a row, so the PWell is tied along the whole row. The value is the height of the kit's own band, because a band of any other height does not abut every kit cell.}
 }
 
 rule RH.TAP.2 {
-    height 0.36
-    kit {Kit cells draw a 0.30 um well tie band, and LU.a allows 20 um from PMOS Activ to a tie.}
-    reason {A well tie band under VDD, continuous over the full width, puts a tie within 1.6 um of every PMOS and bounds the NWell resistance in the same way.}
+    min_height 0.30
+    kit {As for RH.TAP.1. LU.a allows 20 um from PMOS Activ to a tie.}
+    reason {A well tie band under VDD, continuous over the full width with Activ at least 0.30 um high everywhere, ties the NWell along the whole row in the same way.}
 }
 
 rule RH.TAP.3 {
@@ -23,13 +23,13 @@ rule RH.TAP.4 {
     nmos_distance 1.0
     pmos_distance 1.6
     kit {LU.a and LU.b allow 20 um to a tie.}
-    reason {Every NMOS Activ lies within 1.0 um of the substrate tie band and every PMOS Activ within 1.6 um of the well tie band, which makes the bounds of RH.TAP.1 and RH.TAP.2 a checked property.}
+    reason {Every NMOS Activ lies within 1.0 um of the substrate tie band and every PMOS Activ within 1.6 um of the well tie band. This bounds the PWell and NWell resistance that the current of a strike sees, which keeps the well potential from collapsing under a strike.}
 }
 
 rule RH.NW.1 {
     space 0.62
     kit {NW.d asks for 0.31 um from N+ Activ to NWell.}
-    reason {The well junction stays away from NMOS drains, so it shares less of the charge of a strike there, and the holding current of the parasitic thyristor rises.}
+    reason {The wider space widens the base of the lateral npn of the parasitic thyristor, which lowers its gain and raises its holding current against single-event latch-up.}
 }
 
 rule RH.GAT.1 {

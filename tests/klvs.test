@@ -42,7 +42,7 @@ tcltest::test klvs.own_cdl_matches {rh_inv_1 as built matches its own CDL} -body
     klvs own_cdl rh_inv_1
 } -result "exit 0\nklvs rh_inv_1: match\nklvs: 1 passed, 0 failed"
 
-tcltest::test klvs.wrong_width_fails {an NMOS 0.50u wide against 0.62u drawn fails} -body {
+tcltest::test klvs.wrong_width_fails {an NMOS 0.50u wide against 0.65u drawn fails} -body {
     need_built_gds
     klvs wrong_width -cdl $cases/rh_inv_1_wrong_width.cdl rh_inv_1
 } -match regexp -result {^exit 1

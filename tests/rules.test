@@ -24,13 +24,13 @@ proc value_error {path rule key} {
 tcltest::test rules.project_file {every value the template reads is a positive number} -body {
     hardening::load rules/hardening.tcl
     set values [list]
-    foreach {rule key} {RH.TAP.1 height RH.TAP.2 height RH.TAP.3 contacts_per_site
+    foreach {rule key} {RH.TAP.1 min_height RH.TAP.2 min_height RH.TAP.3 contacts_per_site
             RH.TAP.4 nmos_distance RH.TAP.4 pmos_distance RH.NW.1 space
             RH.GAT.1 endcap RH.OUT.1 space} {
         lappend values [hardening::value $rule $key]
     }
     set values
-} -result {0.36 0.36 1 1.0 1.6 0.62 0.18 2.0}
+} -result {0.30 0.30 1 1.0 1.6 0.62 0.18 2.0}
 
 tcltest::test rules.missing_file {a missing rules file names itself} -body {
     load_error $cases/no_such_file.tcl

@@ -66,7 +66,7 @@ tcltest::test template.nmos_at_limit {NMOS Activ up to the template's top builds
 
 tcltest::test template.nmos_over {NMOS Activ 0.005 um above the template's top fails} -body {
     draw nmos_over
-} -result "exit 1 case nmos_over: tc_cell: NMOS Activ of width 0.625 reaches y 1.135, above the template's 1.130"
+} -result "exit 1 case nmos_over: tc_cell: NMOS Activ of width 0.655 reaches y 1.135, above the template's 1.130"
 
 tcltest::test template.pmos_at_limit {PMOS Activ down to the template's bottom builds} -body {
     draw pmos_at_limit
@@ -74,7 +74,31 @@ tcltest::test template.pmos_at_limit {PMOS Activ down to the template's bottom b
 
 tcltest::test template.pmos_over {PMOS Activ 0.005 um below the template's bottom fails} -body {
     draw pmos_over
-} -result "exit 1 case pmos_over: tc_cell: PMOS Activ of width 1.215 reaches down to y 2.055, below the template's 2.060"
+} -result "exit 1 case pmos_over: tc_cell: PMOS Activ of width 1.245 reaches down to y 2.055, below the template's 2.060"
+
+tcltest::test template.contact_at_enclosure {a contact exactly Cnt.c inside its Activ builds} -body {
+    draw contact_at_enclosure
+} -result "exit 0"
+
+tcltest::test template.contact_short_enclosure {a contact 0.005 um short of Cnt.c fails} -body {
+    draw contact_short_enclosure
+} -result "exit 1 case contact_short_enclosure: tc_cell: NMOS contact at x 0.370 to 0.530, y 0.550 to 0.915 lies 0.065 um inside its Activ, less than Cnt.c's 0.07"
+
+tcltest::test template.contact_outside {a contact past its Activ's edge fails} -body {
+    draw contact_outside
+} -result "exit 1 case contact_outside: tc_cell: PMOS contact at x 0.370 to 0.530, y 2.290 to 3.230 reaches 0.010 um outside its Activ"
+
+tcltest::test template.band_at_limit {a band rule of exactly the kit's 0.30 um builds} -body {
+    draw band_at_limit
+} -result "exit 0"
+
+tcltest::test template.band_vss_over {a substrate band rule 0.005 um above the kit's profile fails} -body {
+    draw band_vss_over
+} -match glob -result "exit 1 case band_vss_over: */hardening.tcl: rule RH.TAP.1 asks for a band at least 0.305 um high; the kit's band profile is 0.300 um"
+
+tcltest::test template.band_vdd_over {a well band rule 0.005 um above the kit's profile fails} -body {
+    draw band_vdd_over
+} -match glob -result "exit 1 case band_vdd_over: */hardening.tcl: rule RH.TAP.2 asks for a band at least 0.305 um high; the kit's band profile is 0.300 um"
 
 tcltest::test template.wrong_port {a layout port that the schematic lacks fails} -body {
     draw wrong_port

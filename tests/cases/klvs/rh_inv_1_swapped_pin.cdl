@@ -1,5 +1,5 @@
 * rh_inv_1 with A and Y exchanged on the NMOS (gate on Y, drain on A); must fail klvs
 .SUBCKT rh_inv_1 A Y VDD VSS
-MN0 A Y VSS VSS sg13_lv_nmos W=0.62u L=0.13u
-MP0 Y A VDD VDD sg13_lv_pmos W=1.21u L=0.13u
+MN0 A Y VSS VSS sg13_lv_nmos W=0.65u L=0.13u
+MP0 Y A VDD VDD sg13_lv_pmos W=1.24u L=0.13u
 .ENDS

@@ -1,5 +1,2 @@
-# PMOS Activ exactly at the template's bottom, 1.21 um wide; must build
-set nmos_width 0.50
-set pmos_width 1.21
-set input_name A
-set input_x 0.48
+# PMOS Activ exactly at the template's bottom, 1.24 um wide; must build
+set pmos_width 1.24

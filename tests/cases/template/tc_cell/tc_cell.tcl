@@ -1,13 +1,17 @@
 source [file join [file dirname [info script]] .. .. .. .. layout template.tcl]
 
 rh::begin tc_cell 3
-rh::ndiff 0.30 1.11 $nmos_width
-rh::pdiff 0.30 1.11 $pmos_width
+set n [rh::ndiff 0.30 1.11 $nmos_width]
+set p [rh::pdiff 0.30 1.11 $pmos_width]
 rh::gate 0.705
-rh::ncontact 0.45 0.58 0.90
-rh::pcontact 0.45 2.60 3.20
-rh::ncontact 0.96 0.58 0.90
-rh::pcontact 0.96 2.60 3.20
+
+# source contacts span their Activ less the case's enclosure at the inner edge
+lassign [rh::span $n] n_bottom n_top
+lassign [rh::span $p] p_bottom p_top
+rh::ncontact 0.45 $n_bottom [expr {[lindex $n 1] - $nmos_contact_enclosure}]
+rh::pcontact 0.45 [expr {[lindex $p 0] + $pmos_contact_enclosure}] $p_top
+rh::ncontact 0.96 $n_bottom $n_top
+rh::pcontact 0.96 $p_bottom $p_top
 rh::metal 0.37 0 0.53 0.60
 rh::metal 0.37 2.50 0.53 3.78
 rh::metal 0.88 0.53 1.04 3.25
