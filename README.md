@@ -76,11 +76,11 @@ The tools are on this machine: Magic 8.3 with the kit's Magic technology, KLayou
 
 `make check` prints each stage's time and the open rows of signoff/pending, and ends with a line `N passed, N failed`. .ci/run installs what is missing, sets HOME and TMPDIR, and calls `make check`.
 
-The times below are from .ci/run in a fresh clone of commit 71c4287, run under taskset -c 0,1 on 2026-12-20 with an empty HOME (63 s in all).
+The times below are from .ci/run in a fresh clone of commit 6f2357e, run under taskset -c 0,1 on 2026-12-20 with an empty HOME (102 s in all).
 
 | stage | budget on 2 cores | time |
 |---|---|---|
-| cells | 2 min | 0.9 s |
-| klvs | 3 min | 10.7 s |
-| tests | 2 min | 22.8 s |
-| signoff | 25 min | 28.2 s |
+| cells | 2 min | 1.3 s |
+| klvs | 3 min | 15.5 s |
+| tests | 2 min | 42.1 s |
+| signoff | 25 min | 42.4 s |
