@@ -1,4 +1,5 @@
 PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python3
 export PDK_ROOT
 export OMP_NUM_THREADS = 1
 
@@ -7,11 +8,16 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
 CELLS := $(sort $(notdir $(wildcard cells/rh_*)))
 TEMPLATE := layout/template.tcl layout/make_cell.tcl rules/hardening.tcl rules/read.tcl
+CHAR := char/characterise.tcl char/cell.tcl char/liberty.tcl char/libread.tcl char/ngspice.tcl
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=views/lef/%.lef)
+LIBS := build/lib/rh_tt_1p20V_25C.lib build/lib/rh_ss_1p08V_125C.lib
+VERILOG := $(CELLS:%=build/verilog/%.v)
+MODELS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v)
+DATASHEETS := $(CELLS:%=build/datasheets/%.md) $(CELLS:%=build/datasheets/%.png)
 
-.PHONY: all cells views klvs check tests clean
+.PHONY: all cells views klvs extract liberty verilog characterisation datasheets check tests clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -30,17 +36,58 @@ build/gds/%.gds: cells/$$*/$$*.tcl cells/$$*/$$*.cdl $(TEMPLATE)
 build/lef/%.lef: build/gds/%.gds
 	@test -s $@
 
-# the committed views, refreshed from the build; CI never runs this
-views: $(LEF)
+# netlists of signoff extract: the cells, and the kit inverter of the input edge
+extract: build/extracted/stamp
 
-views/lef/%.lef: build/lef/%.lef
-	@mkdir -p views/lef
-	cp $< $@
+build/extracted/stamp: $(GDS)
+	@mkdir -p build/extracted
+	signoff extract signoff/rh.toml $(CELLS) sg13g2_inv_1
+	@touch $@
+
+build/char/driver.toml: build/extracted/stamp char/driver.tcl char/ngspice.tcl $(CHAR)
+	tclsh char/driver.tcl build/extracted/sg13g2_inv_1.spice signoff/rh.limits.toml $@
+
+# the two corners run side by side, each in one ngspice session
+liberty: build/extracted/stamp
+	$(MAKE) --no-print-directory -j2 $(LIBS)
+
+build/lib/rh_%.lib: build/extracted/stamp char/driver.toml $(CHAR) $(MODELS) $(CELLS:%=build/lef/%.lef)
+	tclsh char/characterise.tcl -corner $(firstword $(subst _, ,$*)) -out $@ $(CELLS)
+
+verilog: $(VERILOG)
+
+build/verilog/%.v: build/lib/rh_tt_1p20V_25C.lib cells/$$*/$$*.v char/verilog.tcl char/libread.tcl
+	tclsh char/verilog.tcl $< cells/$*/$*.v $@
+
+# datasheets of the committed views, so that CI can rebuild and compare them
+build/datasheets/%.md: views/lib/rh_tt_1p20V_25C.lib views/lib/rh_ss_1p08V_125C.lib views/lef/%.lef \
+		char/datasheet.tcl char/libread.tcl
+	tclsh char/datasheet.tcl -out build/datasheets $*
+
+build/datasheets/%.png: build/gds/%.gds char/picture.py
+	$(PYTHON_EXE) char/picture.py $< $* $@
+
+characterisation: build/char/driver.toml liberty verilog $(DATASHEETS)
+
+datasheets: $(DATASHEETS)
+	@mkdir -p doc/datasheets
+	cp $(DATASHEETS) doc/datasheets/
+
+# The committed views, refreshed from the build; CI never runs this. A new
+# input edge is committed first, because the Liberty is made with it.
+views: cells build/char/driver.toml
+	@cmp -s build/char/driver.toml char/driver.toml || cp build/char/driver.toml char/driver.toml
+	$(MAKE) --no-print-directory liberty verilog
+	@mkdir -p views/lef views/lib views/verilog
+	cp $(CELLS:%=build/lef/%.lef) views/lef/
+	cp $(LIBS) views/lib/
+	cp $(VERILOG) views/verilog/
+	$(MAKE) --no-print-directory datasheets
 
 klvs: cells
 	tclsh lvs/klvs.tcl $(CELLS)
 
-tests: cells
+tests: cells characterisation
 	tclsh tests/all.tcl
 
 check:

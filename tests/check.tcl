@@ -10,8 +10,9 @@ cd $root
 set stages {
     cells    2  {make cells}
     klvs     3  {make klvs}
+    liberty  12 {make characterisation}
     tests    2  {tclsh tests/all.tcl}
-    signoff  25 {signoff run signoff/rh.toml}
+    signoff  24 {signoff run signoff/rh.toml}
 }
 
 set passed 0

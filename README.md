@@ -55,24 +55,48 @@ rules/hardening.tcl holds each value with the kit rule it exceeds and its reason
 | layout generator | cells/CELL/CELL.tcl | written by hand, sources the template | yes |
 | function | cells/CELL/CELL.v | written by hand | yes |
 | layout | build/gds/CELL.gds, build/mag/CELL.mag | `make cells` (Magic in batch mode) | no |
-| LEF | build/lef/CELL.lef, copied to views/lef/CELL.lef by `make views` | `make cells` | views/lef only |
+| LEF | views/lef/CELL.lef | `make cells` | yes |
+| extracted netlist | build/extracted/CELL.spice | `signoff extract` | no |
+| input edge | char/driver.toml | char/driver.tcl | yes |
+| Liberty | views/lib/rh_tt_1p20V_25C.lib, views/lib/rh_ss_1p08V_125C.lib | char/characterise.tcl | yes |
+| Verilog | views/verilog/CELL.v | char/verilog.tcl, the function with a specify block | yes |
+| datasheet | doc/datasheets/CELL.md and CELL.png | char/datasheet.tcl and char/picture.py | yes |
 
-The committed LEF says in its first line that it is generated. signoff's rebuilt check holds it equal to the one that CI builds, so a change to a generator or the template is committed together with `make views`.
+Every generated view says in its first line that it is generated and by what. The build writes each one under build/, and `make views` copies them to the committed places. signoff's rebuilt check holds each committed view equal to the one that CI builds (Liberty figures within 1%), so a change to a generator, the template or a cell is committed together with `make views`.
+
+## Characterisation
+
+char/characterise.tcl characterises one corner in one ngspice session, driven from Tcl through a pipe (ngspice -p), and `make liberty` runs the tt and ss corners side by side. Corners come from the specification (signoff/rh.limits.toml), and units, thresholds, operating conditions and table templates from the kit's Liberty of the same corner, so that both libraries are read together. The netlist is the one that `signoff extract` writes, which is the one that signoff simulates.
+
+| setting | value |
+|---|---|
+| grid | the kit's 7 input slews (0.0186 to 2.5074 ns) by 7 loads (0.001 to 0.3 pF) |
+| thresholds | delay at 50%, slew from 20% to 80% |
+| input edge | the rising output edge of a kit sg13g2_inv_1 (driven by a 0.0966 ns ramp into 0.0234 pF), normalised and scaled to each slew; a falling input is its mirror image, as in signoff's [models] waveform, which char/driver.toml gives |
+| side states | every state of the other inputs in which the input switches an output, at every grid point |
+| transient | one a state and grid point, with the rising and the falling input edge |
+| window | each edge gets 1 ns, plus the input's span, plus twice the slew, plus 25 ns/pF times the load and 5 fF |
+| step | local truncation error with method=gear, reltol=1e-5 and trtol=1, and a step limit of the window over 50 |
+| energy | from VDD over each edge's window, less the leakage of the states before and after and less C.VDD^2 of each output the supply charges, shared among the outputs the edge switches |
+| leakage | an operating point for every input vector, with the power of VDD and of every input held high (their gate leakage) |
+| pin capacitance | the input's charge over the swing at 0.0966 ns and 0.0234 pF, the mean of the side states with their range |
+
+The deck of a cell is read once, and the grid is walked with alterparam and reset. Each command to ngspice is followed by an echoed marker, and the driver reads to the marker, so an ngspice error or a failed measure stops the run at once with the cell, corner, input, state and grid point. Every output must lie within 1% of the supply of its function's value at the end of each edge's window, or the run stops. Each state gets its own timing group with when, sdf_cond and its sense, and the default group holds the slowest state's delay and slew at each grid point and the mean of the states' energies. A single-input cell has one group. The Verilog view's specify delays are the tt table entries at 0.0966 ns and 0.0234 pF.
 
 ## Verification
 
-The sign-off is `signoff`, a command on this machine that the project needs and does not modify. `signoff run signoff/rh.toml` judges the cells' kit DRC, abutment with kit cells, LVS with netgen on Magic's extraction, the extracted netlists, LEF, originality against the kit, the function in ngspice against the Verilog, and the rebuilt views. Only a last line of SIGNOFF PASS signs the library off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason. signoff/rh.limits.toml is locked from the specification and is never edited.
+The sign-off is `signoff`, a command on this machine that the project needs and does not modify. `signoff run signoff/rh.toml` judges the cells' kit DRC, abutment with kit cells, LVS with netgen on Magic's extraction, the extracted netlists, LEF, originality against the kit, the function in ngspice against the Verilog and the Liberty, the Liberty in OpenSTA and Yosys, the Liberty's tables against fresh ngspice runs, and the rebuilt views. Only a last line of SIGNOFF PASS signs the library off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason. signoff/rh.limits.toml is locked from the specification and is never edited.
 
-The project's own checks are `make klvs`, which runs the kit's KLayout LVS (run_lvs.py) on every cell and passes a cell only on the comparison's own match line, because run_lvs.py exits 0 on a mismatch, and the tests in tests/. A failing self-made case stays in and is listed in tests/misses.
+The project's own checks are `make klvs`, which runs the kit's KLayout LVS (run_lvs.py) on every cell and passes a cell only on the comparison's own match line, because run_lvs.py exits 0 on a mismatch, and the tests in tests/. The characteriser's tests (tests/char.test) run the kit's own sg13g2_inv_1 through the characteriser's driver and bench against the kit's typical table, check the step limit against a half and a quarter step at the fastest and slowest grid corners, check the supply energy and leakage of rh_inv_1 against hand calculations, and feed it missing and garbled inputs. A failing self-made case stays in and is listed in tests/misses.
 
-signoff/pending lists every figure not yet met and every part of the design not yet built, and CI prints it. At present it holds the Liberty checks, the routed block and the three specification rows, and the rows of the plan.
+signoff/pending lists every figure not yet met and every part of the design not yet built, and CI prints it. At present it holds the routed block, the three specification rows, a row on signoff's arcs check, and the rows of the plan.
 
 ## Use
 
-The tools are on this machine: Magic 8.3 with the kit's Magic technology, KLayout 0.30 with the kit's run_lvs.py, netgen and ngspice 45 (through signoff), Tcl 8.6 with tcltest, GNU Make and coreutils' timeout. PDK_ROOT defaults to /opt/pdk and PYTHON_EXE to /opt/eda/bin/python3.
+The tools are on this machine: Magic 8.3 with the kit's Magic technology, KLayout 0.30 with the kit's run_lvs.py, netgen (through signoff), ngspice 45, Tcl 8.6 with tcltest, GNU Make and coreutils' timeout. PDK_ROOT defaults to /opt/pdk and PYTHON_EXE to /opt/eda/bin/python3.
 
-    make          # build every cell and view, and run the KLayout LVS gate
-    make check    # build, run the tests and signoff run signoff/rh.toml
+    make          # build every cell and view, refresh the committed views, and run the KLayout LVS gate
+    make check    # build, characterise, run the tests and signoff run signoff/rh.toml
 
 `make check` prints each stage's time and the open rows of signoff/pending, and ends with a line `N passed, N failed`. .ci/run installs what is missing, sets HOME and TMPDIR, and calls `make check`.
 
