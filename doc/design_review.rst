@@ -83,7 +83,12 @@ column says whether the covering test or run exists in the repository today.
        point, and every side state is simulated at every grid point (DR14).
        The budget is 10 minutes a corner, measured first on rh_fa_1 at ss.
      - the stage time printed by CI, measured on two cores
-     - not yet built
+     - exists. Each cell's deck is read once, the grid is walked with
+       alterparam, one transient gives both edges of a state and grid point,
+       and every side state runs at every point. In the CI run of 47d0f83 on
+       two cores the stage took 101.5 s for 245 transients a corner
+       (doc/ci_budget.rst). The measurement on rh_fa_1 at ss waits for that
+       cell.
    * - DR7
      - The upset bench with a 0 to 100 fC bracket and 16 halvings on 96
        copies of rh_fa_1 took about 12.5 minutes at one corner, or about 30
@@ -104,8 +109,9 @@ column says whether the covering test or run exists in the repository today.
        table is revised from them. The block flow runs beside
        characterisation on the committed views.
      - a CI run under taskset -c 0,1, with every stage's time printed
-     - make check prints every stage's time. The stages of characterisation,
-       the block and the upset bench are not built or measured.
+     - make check prints every stage's time, and doc/ci_budget.rst gives the
+       times of the CI run of 47d0f83 on two cores and on all cores. The block
+       flow, the hardening deck and the upset bench are not built or measured.
    * - DR9
      - The hand check of 6.0 fC on a 10 fF node cannot hold while the node
        also carries the bench's load inverter (2.87 fF), which gives 7.7 fC.
@@ -123,8 +129,11 @@ column says whether the covering test or run exists in the repository today.
        the marker. Every stage has a watchdog at twice its budget that fails
        the stage by name.
      - the characteriser's garbled-netlist test, which must fail promptly
-     - The stage watchdogs of make check exist. The characteriser is not yet
-       built.
+     - exists. Every command to ngspice is followed by an echoed marker that
+       the driver reads to. tests/char.test holds a garbled netlist and an
+       output without a crossing, which fail at once and name the cell and
+       corner (and the grid point of the failed measure), and make check has
+       the stage watchdogs.
    * - DR11
      - Pins on the 0.48 um grid meet the platform's Metal2 tracks (0.42 um in
        x) only every 3.36 um.
@@ -183,7 +192,13 @@ column says whether the covering test or run exists in the repository today.
        4,200 transients a corner.
      - the characteriser's test with unequal state delays in both orders at a
        corner of the grid, and signoff's arcs check
-     - not yet built. The rule stands in the pending row plan:views:liberty.
+     - exists. Every side state runs at every grid point, each state has its
+       own timing group with when, sdf_cond and its sense, and the default
+       group holds the slowest state. tests/char.test (char.default_centre,
+       char.default_corner) checks the default group with two states in both
+       orders, and signoff's arcs check passes. signoff's arcs check once passed
+       a default group that held the faster state, which stands in
+       signoff/pending as tool:arcs:default_arc.
    * - DR15
      - Calling set_dont_touch before the power grid makes the grid step skip
        the rh instances (ODB-0383), so their VDD and VSS pins stay
@@ -209,7 +224,11 @@ column says whether the covering test or run exists in the repository today.
        as its [models] waveform.
      - a test that the characteriser's driver reproduces one table entry of
        the kit's sg13g2_inv_1 within 5%, and signoff's arcs check
-     - not yet built
+     - exists. char/driver.toml holds the kit inverter's normalised edge,
+       which the characteriser scales to each slew and signoff takes as its
+       [models] waveform. char.kit_inverter reproduces the kit's sg13g2_inv_1
+       tt table at 0.0966 ns and 0.0234 pF within 5% for both input edges, and
+       signoff's arcs check passes.
    * - DR17
      - The record of DR7 gives about 44 s a bracket round for 96 copies of
        rh_fa_1. With up to 4 bracket rounds and 10 halvings, rh_fa_1 alone
@@ -235,7 +254,10 @@ column says whether the covering test or run exists in the repository today.
        the loosest that keeps every delay within 1 ps of a run at a quarter
        of the step, as a test shows (DR23 replaces this rule).
      - the characteriser's step test and the stage time on two cores
-     - not yet built
+     - The Liberty stage has 12 minutes and the step test exists
+       (char.step). The stage time of the whole library waits for rh_fa_1,
+       and at this run's 0.38 s a transient it would be about 27 minutes a
+       corner (doc/ci_budget.rst).
    * - DR19
      - The narrowed-band fault as first planned (a band 0.20 um high over one
        site) leaves its pSD 0.26 um wide, and the kit's DRC reports pSD.a
@@ -260,7 +282,9 @@ column says whether the covering test or run exists in the repository today.
        both directions, mirrored as signoff mirrors it. The kit-table test
        checks one rising-input and one falling-input entry.
      - the characteriser's kit-table test
-     - not yet built
+     - exists. The characteriser mirrors the rising edge for a falling input,
+       as signoff does, and char.kit_inverter checks a rising-input and a
+       falling-input entry of the kit's table.
    * - DR21
      - The tie band of the kit's profile moves NMOS Activ down to 0.48 um and
        PMOS Activ up to 3.30 um, but rh_xor2_1 placed its contacts at fixed
@@ -306,7 +330,11 @@ column says whether the covering test or run exists in the repository today.
        inside the tolerance of signoff's arcs check. This is shown at the
        slowest and fastest grid corners.
      - the characteriser's step test and the Liberty stage time on two cores
-     - not yet built
+     - exists. char.step runs rh_inv_1 and rh_xor2_1 at the fastest and the
+       slowest grid corner at the step limit, half of it and a quarter of it,
+       and every delay and slew agrees within 0.5% or 1 ps. The local
+       truncation error (method=gear, reltol=1e-5, trtol=1) sets the step on
+       the edges, and the limit is the window over 50.
    * - DR24
      - With the search of the plan, rh_fa_1, the mirror adder and the
        kit-built adder took 319, 317 and 299 CPU-seconds at ss in a stand-in.

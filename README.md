@@ -100,11 +100,12 @@ The tools are on this machine: Magic 8.3 with the kit's Magic technology, KLayou
 
 `make check` prints each stage's time and the open rows of signoff/pending, and ends with a line `N passed, N failed`. .ci/run installs what is missing, sets HOME and TMPDIR, and calls `make check`.
 
-The times below are from .ci/run in a fresh clone of commit 6f2357e, run under taskset -c 0,1 on 2026-12-20 with an empty HOME (102 s in all).
+The times below are from .ci/run in a fresh clone of commit 47d0f83, run under taskset -c 0,1 on 2026-12-20 with an empty HOME (242 s in all). doc/ci_budget.rst also gives them on all cores.
 
 | stage | budget on 2 cores | time |
 |---|---|---|
-| cells | 2 min | 1.3 s |
-| klvs | 3 min | 15.5 s |
-| tests | 2 min | 42.1 s |
-| signoff | 25 min | 42.4 s |
+| cells | 2 min | 1.2 s |
+| klvs | 3 min | 17.2 s |
+| liberty | 12 min | 101.5 s |
+| tests | 2 min | 68.1 s |
+| signoff | 24 min | 52.9 s |
