@@ -17,11 +17,11 @@ VERILOG := $(CELLS:%=build/verilog/%.v)
 MODELS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v)
 DATASHEETS := $(CELLS:%=build/datasheets/%.md) $(CELLS:%=build/datasheets/%.png)
 
-.PHONY: all cells views klvs extract liberty verilog characterisation datasheets check tests clean
+.PHONY: all cells views klvs hardening extract liberty verilog characterisation datasheets check tests clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: cells views klvs
+all: cells views klvs hardening
 
 cells: $(GDS)
 
@@ -86,6 +86,9 @@ views: cells build/char/driver.toml
 
 klvs: cells
 	tclsh lvs/klvs.tcl $(CELLS)
+
+hardening: cells
+	tclsh rules/hardening_check.tcl $(CELLS)
 
 tests: cells characterisation
 	tclsh tests/all.tcl

@@ -49,10 +49,10 @@ column says whether the covering test or run exists in the repository today.
      - The reason now states 1.6 um, which the template meets, and a new rule
        RH.TAP.4 checks both tie distances.
      - RH.TAP.4 in the hardening deck, with cases just past 1.0 and 1.6 um
-     - RH.TAP.4 is in rules/hardening.tcl, and the template places NMOS Activ
-       at most 1.0 um and PMOS Activ at most 1.6 um from its band
-       (tests/template.test has devices just inside and just past each
-       edge). The hardening deck is not yet built.
+     - exists. RH.TAP.4 is in rules/hardening.tcl, the template places
+       NMOS Activ at most 1.0 um and PMOS Activ at most 1.6 um from its band,
+       and the hardening deck checks it. tests/hardening.test has devices at
+       1.0 and 1.005 um and at 1.6 and 1.605 um from their bands.
    * - DR4
      - rh_fa_1 cannot meet its critical-charge target before other cells
        start, because the mirror adder and the upset bench came only after
@@ -161,9 +161,10 @@ column says whether the covering test or run exists in the repository today.
        corrects this).
      - signoff's abutment check with every kit cell, and the hardening
        deck's cases at 0.295 and 0.30 um
-     - The bands have the kit's profile, and signoff's abutment check in
-       make check passes both cells beside the kit's cells. The hardening
-       deck's cases at 0.295 and 0.30 um are not yet built.
+     - exists. The bands have the kit's profile, signoff's abutment check
+       in make check passes both cells beside the kit's cells, and
+       tests/hardening.test has bands 0.30 and 0.295 um high under
+       RH.TAP.1 and RH.TAP.2.
    * - DR13
      - seu.qcrit_ratio divides the least charge of rh_fa_1 by that of
        rh_famirror_1, which the project draws itself, and no rule sized the
@@ -270,8 +271,11 @@ column says whether the covering test or run exists in the repository today.
        entry.
      - the fault's test that the kit's DRC passes the patched cell and that
        make hardening names RH.TAP.1
-     - not yet built. It waits for the hardening deck (pending row
-       plan:fault:narrow_tap_band).
+     - exists. tests/faults/narrow_tap_band.patch narrows the band to
+       0.26 um over one site and removes its contact. tests/hardening.test
+       plants it in a copy of the project, where signoff's drc check passes
+       rh_inv_1 and make hardening names RH.TAP.1, and signoff's faults
+       check plants it as [[fault]] narrow_tap_band.
    * - DR20
      - signoff takes one rising [models] waveform and mirrors it for falling
        inputs, while the two output edges of the kit inverter differ (the 20%

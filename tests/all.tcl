@@ -40,9 +40,48 @@ if {[llength $files] == 0} {
     puts "tests: no test files in $here"
     exit 1
 }
+# Two files run at a time, each in its own tclsh and build folder, so that
+# the tests use both cores of CI; their output is printed in file order.
+set workers 2
+set outputs [dict create]
+set running 0
+set waiting $files
+
+proc start_next {} {
+    global waiting running outputs
+    if {[llength $waiting] == 0} {
+        return
+    }
+    set file [lindex $waiting 0]
+    set waiting [lrange $waiting 1 end]
+    set channel [open "|[list [info nameofexecutable] $file -verbose pe 2>@1]" r]
+    fconfigure $channel -blocking 0
+    dict set outputs $file ""
+    fileevent $channel readable [list collect $channel $file]
+    incr running
+}
+
+proc collect {channel file} {
+    global outputs running
+    dict append outputs $file [read $channel]
+    if {[eof $channel]} {
+        fconfigure $channel -blocking 1
+        catch {close $channel}
+        incr running -1
+        start_next
+    }
+}
+
+for {set count 0} {$count < $workers} {incr count} {
+    start_next
+}
+while {$running > 0} {
+    vwait running
+}
+
 foreach file $files {
     set name [file tail $file]
-    set status [catch {exec tclsh $file -verbose pe 2>@1} output options]
+    set output [string trimright [dict get $outputs $file]]
     puts $output
     set totals [regexp -inline {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output]
     if {$totals eq ""} {

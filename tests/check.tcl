@@ -8,11 +8,12 @@ cd $root
 # Each stage's budget in minutes on two cores. The watchdog at twice the
 # budget only turns a hang into a failure that names the stage.
 set stages {
-    cells    2  {make cells}
-    klvs     3  {make klvs}
-    liberty  12 {make characterisation}
-    tests    2  {tclsh tests/all.tcl}
-    signoff  24 {signoff run signoff/rh.toml}
+    cells      2  {make cells}
+    klvs       2  {make klvs}
+    hardening  1  {make hardening}
+    liberty    12 {make characterisation}
+    tests      2  {tclsh tests/all.tcl}
+    signoff    24 {signoff run signoff/rh.toml}
 }
 
 set passed 0
@@ -55,8 +56,9 @@ proc run_stage {name budget command} {
 
 # stages that report their own tally of cases
 set tallies {
-    klvs  {klvs: (\d+) passed, (\d+) failed}
-    tests {tests: (\d+) passed, (\d+) failed}
+    klvs      {klvs: (\d+) passed, (\d+) failed}
+    hardening {hardening: (\d+) passed, (\d+) failed}
+    tests     {tests: (\d+) passed, (\d+) failed}
 }
 
 foreach {name budget command} $stages {
@@ -97,7 +99,7 @@ close $channel
 
 puts "\nstage times:"
 foreach {name seconds budget} $times {
-    puts [format "  %-8s %7.1f s   budget %d min" $name $seconds $budget]
+    puts [format "  %-10s %7.1f s   budget %d min" $name $seconds $budget]
 }
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

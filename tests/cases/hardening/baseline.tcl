@@ -1,0 +1,1 @@
+# the inverter as the template draws it; every rule must pass

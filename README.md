@@ -45,7 +45,20 @@ rh::ndiff and rh::pdiff return the lower and upper edge of the Activ they draw, 
 | RH.GAT.1 | every gate a rectangle of GatPoly straight across Activ, with the endcap on both sides |
 | RH.OUT.1 | Activ of the sum nets (S, SN) at least 2.0 um from Activ of the carry nets (CO, CON) |
 
-rules/hardening.tcl holds each value with the kit rule it exceeds and its reason. A missing file, a missing rule or a value that is not a positive number stops the build with an error that names the file and the rule. The template follows these rules, but the add-on deck that checks them is not built yet.
+rules/hardening.tcl holds each value with the kit rule it exceeds and its reason. A missing file, a missing rule or a value that is not a positive number stops the build with an error that names the file and the rule.
+
+The template follows these rules, and the add-on KLayout deck rules/hardening.drc checks them on every cell. `make hardening` runs it through rules/hardening_check.tcl, which reads every value from rules/hardening.tcl with the same reader as the template and hands it to the deck with -rd, so no number is typed twice. One KLayout run serves all cells. The deck writes a report a cell, with the rule, the cell and the place of each violation, and the runner prints each rule's result for each cell and fails on any violation, a missing GDS, or a report that is missing or that it cannot read.
+
+| rule | how the deck checks it |
+|---|---|
+| RH.TAP.1, RH.TAP.2 | p+ Activ outside NWell (n+ Activ inside NWell) under the rail line from side to side, and the band's width check at the rule's height |
+| RH.TAP.3 | the contacts of each band, counted in every 0.48 um site |
+| RH.TAP.4 | NMOS (PMOS) Activ outside its band grown by the rule's distance |
+| RH.NW.1 | separation of NMOS Activ from NWell |
+| RH.GAT.1 | GatPoly over Activ that is not a rectangle, and the gate's ends grown outward by the endcap, less GatPoly |
+| RH.OUT.1 | separation of the diffusion of the S-stage nets from that of the CO-stage nets, with nets traced through Activ, Cont, GatPoly, Metal1, Via1, Metal2 and their labels; a cell without both stages is reported as not applicable |
+
+RH.OUT.1 needs the names of the internal nets SN and CON, so a cell with those nets labels them on Metal1 without making them ports.
 
 ## Views
 
@@ -87,7 +100,7 @@ The deck of a cell is read once, and the grid is walked with alterparam and rese
 
 The sign-off is `signoff`, a command on this machine that the project needs and does not modify. `signoff run signoff/rh.toml` judges the cells' kit DRC, abutment with kit cells, LVS with netgen on Magic's extraction, the extracted netlists, LEF, originality against the kit, the function in ngspice against the Verilog and the Liberty, the Liberty in OpenSTA and Yosys, the Liberty's tables against fresh ngspice runs, and the rebuilt views. Only a last line of SIGNOFF PASS signs the library off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason. signoff/rh.limits.toml is locked from the specification and is never edited.
 
-The project's own checks are `make klvs`, which runs the kit's KLayout LVS (run_lvs.py) on every cell and passes a cell only on the comparison's own match line, because run_lvs.py exits 0 on a mismatch, and the tests in tests/. The characteriser's tests (tests/char.test) run the kit's own sg13g2_inv_1 through the characteriser's driver and bench against the kit's typical table, check the step limit against a half and a quarter step at the fastest and slowest grid corners, check the supply energy and leakage of rh_inv_1 against hand calculations, and feed it missing and garbled inputs. A failing self-made case stays in and is listed in tests/misses.
+The project's own checks are `make klvs`, which runs the kit's KLayout LVS (run_lvs.py) on every cell and passes a cell only on the comparison's own match line, because run_lvs.py exits 0 on a mismatch, `make hardening`, and the tests in tests/. The hardening deck's tests (tests/hardening.test) draw a cell in Magic for each case, just inside and just past every limit of the rules, and plant the narrowed-band fault in a copy of the project, where signoff's drc check passes rh_inv_1 and `make hardening` names RH.TAP.1. signoff's faults check plants the same fault ([[fault]] narrow_tap_band). The characteriser's tests (tests/char.test) run the kit's own sg13g2_inv_1 through the characteriser's driver and bench against the kit's typical table, check the step limit against a half and a quarter step at the fastest and slowest grid corners, check the supply energy and leakage of rh_inv_1 against hand calculations, and feed it missing and garbled inputs. A failing self-made case stays in and is listed in tests/misses.
 
 signoff/pending lists every figure not yet met and every part of the design not yet built, and CI prints it. At present it holds the routed block, the three specification rows, a row on signoff's arcs check, and the rows of the plan.
 
@@ -95,7 +108,7 @@ signoff/pending lists every figure not yet met and every part of the design not 
 
 The tools are on this machine: Magic 8.3 with the kit's Magic technology, KLayout 0.30 with the kit's run_lvs.py, netgen (through signoff), ngspice 45, Tcl 8.6 with tcltest, GNU Make and coreutils' timeout. PDK_ROOT defaults to /opt/pdk and PYTHON_EXE to /opt/eda/bin/python3.
 
-    make          # build every cell and view, refresh the committed views, and run the KLayout LVS gate
+    make          # build every cell and view, refresh the committed views, and run the KLayout LVS and hardening gates
     make check    # build, characterise, run the tests and signoff run signoff/rh.toml
 
 `make check` prints each stage's time and the open rows of signoff/pending, and ends with a line `N passed, N failed`. .ci/run installs what is missing, sets HOME and TMPDIR, and calls `make check`.
