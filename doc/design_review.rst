@@ -85,8 +85,8 @@ column says whether the covering test or run exists in the repository today.
      - the stage time printed by CI, measured on two cores
      - exists. Each cell's deck is read once, the grid is walked with
        alterparam, one transient gives both edges of a state and grid point,
-       and every side state runs at every point. In the CI run of 47d0f83 on
-       two cores the stage took 101.5 s for 245 transients a corner
+       and every side state runs at every point. In the CI run of 6a1a6b3 on
+       two cores the stage took 104.0 s for 245 transients a corner
        (doc/ci_budget.rst). The measurement on rh_fa_1 at ss waits for that
        cell.
    * - DR7
@@ -110,7 +110,7 @@ column says whether the covering test or run exists in the repository today.
        characterisation on the committed views.
      - a CI run under taskset -c 0,1, with every stage's time printed
      - make check prints every stage's time, and doc/ci_budget.rst gives the
-       times of the CI run of 47d0f83 on two cores and on all cores. The block
+       times of the CI run of 6a1a6b3 on two cores and on all cores. The block
        flow, the hardening deck and the upset bench are not built or measured.
    * - DR9
      - The hand check of 6.0 fC on a 10 fF node cannot hold while the node
@@ -257,7 +257,7 @@ column says whether the covering test or run exists in the repository today.
      - the characteriser's step test and the stage time on two cores
      - The Liberty stage has 12 minutes and the step test exists
        (char.step). The stage time of the whole library waits for rh_fa_1,
-       and at this run's 0.38 s a transient it would be about 27 minutes a
+       and at the 0.4 s a transient of the run of 6a1a6b3 it would be about 28 minutes a
        corner (doc/ci_budget.rst).
    * - DR19
      - The narrowed-band fault as first planned (a band 0.20 um high over one

@@ -113,12 +113,13 @@ The tools are on this machine: Magic 8.3 with the kit's Magic technology, KLayou
 
 `make check` prints each stage's time and the open rows of signoff/pending, and ends with a line `N passed, N failed`. .ci/run installs what is missing, sets HOME and TMPDIR, and calls `make check`.
 
-The times below are from .ci/run in a fresh clone of commit 47d0f83, run under taskset -c 0,1 on 2026-12-20 with an empty HOME (242 s in all). doc/ci_budget.rst also gives them on all cores.
+The times below are from .ci/run in a fresh clone of commit 6a1a6b3, run under taskset -c 0,1 on 2026-12-20 with an empty HOME (256 s in all). doc/ci_budget.rst also gives them on all cores.
 
 | stage | budget on 2 cores | time |
 |---|---|---|
-| cells | 2 min | 1.2 s |
-| klvs | 3 min | 17.2 s |
-| liberty | 12 min | 101.5 s |
-| tests | 2 min | 68.1 s |
-| signoff | 24 min | 52.9 s |
+| cells | 2 min | 1.4 s |
+| klvs | 2 min | 13.9 s |
+| hardening | 1 min | 3.1 s |
+| liberty | 12 min | 104.0 s |
+| tests | 2 min | 70.8 s |
+| signoff | 24 min | 62.7 s |
