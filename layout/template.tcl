@@ -347,6 +347,13 @@ proc rh::pin {name x y direction} {
     port use signal
 }
 
+# Label of an inner net on Metal1 at (x, y), without a port, for checks that
+# need the net's name (RH.OUT.1); the Metal1 must already be there
+proc rh::net_label {name x y} {
+    box [um $x] [um $y] [um $x] [um $y]
+    label $name c metal1
+}
+
 proc rh::rail_pins {} {
     variable width
     variable row_height
