@@ -216,9 +216,12 @@ proc char::write_spiceinit {folder} {
     close $channel
 }
 
-# The deck of one cell. Every input is a PWL source whose two edges are the
-# driver's shape scaled by the slew; its base and swing are parameters, so a
-# static input has no swing.
+# The deck of one cell. Every input follows the driver's shape, scaled by the
+# slew, on both edges; its base and swing are parameters, so a static input
+# has no swing. The inputs are B sources with a pwl() of time rather than PWL
+# sources, because a PWL source forces a time point at each of its corners,
+# which more than doubled the time points of a transient; the shape is the
+# same, and the local truncation error still sets the step on the edges.
 proc char::write_deck {path cell ports netlist corner description driver} {
     set vdd [dict get $corner vdd]
     set lib [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOSlv.lib]
@@ -250,17 +253,19 @@ proc char::write_deck {path cell ports netlist corner description driver} {
             error "$cell: input $pin is no port of the extracted netlist"
         }
         set node [string tolower $pin]
-        set points [list "0 {${node}_base}"]
+        set points [list 0 "{${node}_base}"]
         foreach edge {t1 t2} {
             foreach point $driver {
                 lassign $point time share
                 if {$edge eq "t2"} {
                     set share [expr {1.0 - $share}]
                 }
-                lappend points "{$edge+$time*sl} {${node}_base+${node}_swing*$share}"
+                lappend points "{$edge+$time*sl}" "{${node}_base+${node}_swing*$share}"
             }
         }
-        puts $channel "v$node $node 0 pwl([join $points { }])"
+        # pwl() runs its last slope on past the last point, so a far point holds the level
+        lappend points "{t2+1}" "{${node}_base}"
+        puts $channel "b$node $node 0 V = pwl(time, [join $points {, }])"
     }
     foreach pin [dict get $description outputs] {
         if {$pin ni $ports} {
@@ -280,7 +285,7 @@ proc char::fmt {value} {
 # Runs one transient and returns its figures: for each output that switches,
 # delay, slew and sense at both edges, and the energies, charges and
 # leakage currents of both edges.
-proc char::transient {session context description pin state switching slew load span vdd thresholds} {
+proc char::transient {session context description pin state switching slew load span vdd thresholds static} {
     variable steps
     variable lead_ns
     variable settled_share
@@ -329,16 +334,14 @@ proc char::transient {session context description pin state switching slew load 
     }
     foreach output [dict get $description outputs] {
         set node [string tolower $output]
-        lappend measures "meas tran v1_$node find v($node) at=[fmt $t2]" \
+        lappend measures "meas tran v0_$node find v($node) at=[fmt $t1]" \
+            "meas tran v1_$node find v($node) at=[fmt $t2]" \
             "meas tran v2_$node find v($node) at=[fmt $stop]"
     }
     lappend measures "meas tran q1 integ i(vvdd) from=[fmt $t1] to=[fmt $t2]" \
         "meas tran q2 integ i(vvdd) from=[fmt $t2] to=[fmt $stop]" \
-        "meas tran c1 integ i(v$in) from=[fmt $t1] to=[fmt $t2]" \
-        "meas tran c2 integ i(v$in) from=[fmt $t2] to=[fmt $stop]" \
-        "meas tran i0 find i(vvdd) at=[fmt $t1]" \
-        "meas tran i1 find i(vvdd) at=[fmt $t2]" \
-        "meas tran i2 find i(vvdd) at=[fmt $stop]"
+        "meas tran c1 integ i(b$in) from=[fmt $t1] to=[fmt $t2]" \
+        "meas tran c2 integ i(b$in) from=[fmt $t2] to=[fmt $stop]"
     set values [ngspice::values [ngspice::run $session $measures "$context: measures"]]
 
     # every output must have settled at its function's value before each edge ends
@@ -371,7 +374,7 @@ proc char::transient {session context description pin state switching slew load 
             }
         }
     }
-    foreach name {q1 q2 c1 c2 i0 i1 i2} {
+    foreach name {q1 q2 c1 c2} {
         if {![dict exists $values $name]} {
             error "$context: measure $name gave no value"
         }
@@ -379,18 +382,32 @@ proc char::transient {session context description pin state switching slew load 
     }
 
     # Energy from the supply over each edge's window, in pJ, less the
-    # leakage of the states on either side, and less the load's C.VDD^2
-    # where the supply charges it. The input's charge gives its capacitance.
+    # leakage of the states on either side, and less the energy that the
+    # supply puts into the load where it charges it. That energy is taken as
+    # C.VDD times the output's own rise in the window rather than C.VDD^2,
+    # because at large loads the internal energy is a few parts in a hundred
+    # of C.VDD^2, and the little that the output still lacks of the rail at
+    # the window's end would otherwise show in it. The input's charge gives
+    # its capacitance.
     set seconds [expr {$window * 1e-9}]
+    foreach level {0 1} name {low high} {
+        set vector [dict create]
+        foreach input [dict get $description inputs] {
+            dict set vector $input [expr {$input eq $pin ? $level : [dict get $state $input]}]
+        }
+        set $name [lindex [dict get $static [cell::when $vector]] 1]
+    }
     dict set figures e1_raw [expr {-$q1 * $vdd * 1e12}]
     dict set figures e2_raw [expr {-$q2 * $vdd * 1e12}]
-    dict set figures leak1 [expr {-($i0 + $i1) / 2.0 * $vdd * $seconds * 1e12}]
-    dict set figures leak2 [expr {-($i1 + $i2) / 2.0 * $vdd * $seconds * 1e12}]
+    dict set figures leak1 [expr {($low + $high) / 2.0 * $vdd * $seconds * 1e12}]
+    dict set figures leak2 [expr {($high + $low) / 2.0 * $vdd * $seconds * 1e12}]
     foreach edge {1 2} {
         set charged 0.0
         dict for {output sense} $switching {
             if {($sense eq "positive_unate") == ($edge == 1)} {
-                set charged [expr {$charged + $load * $vdd * $vdd}]
+                set node [string tolower $output]
+                set rise [expr {[dict get $values v${edge}_$node] - [dict get $values v[expr {$edge - 1}]_$node]}]
+                set charged [expr {$charged + $load * $vdd * $rise}]
             }
         }
         dict set figures e$edge [expr {[dict get $figures e${edge}_raw] - [dict get $figures leak$edge] - $charged}]
@@ -401,7 +418,8 @@ proc char::transient {session context description pin state switching slew load 
     return $figures
 }
 
-# leakage power in pW of every input vector, from operating points
+# leakage of every input vector from operating points: the power in pW of
+# all sources, and the current drawn from VDD in A
 proc char::leakage {session context description vdd} {
     set leakage [dict create]
     foreach vector [cell::vectors [dict get $description inputs]] {
@@ -415,7 +433,7 @@ proc char::leakage {session context description vdd} {
         set sources [dict create vvdd $vdd]
         dict for {input value} $vector {
             if {$value} {
-                dict set sources v[string tolower $input] $vdd
+                dict set sources b[string tolower $input] $vdd
             }
         }
         lappend commands reset op
@@ -424,6 +442,7 @@ proc char::leakage {session context description vdd} {
         }
         set reply [ngspice::run $session $commands "$context: leakage at [cell::when $vector]"]
         set power 0.0
+        set supply ""
         dict for {source volts} $sources {
             set current ""
             foreach line $reply {
@@ -435,8 +454,11 @@ proc char::leakage {session context description vdd} {
                 error "$context: no current of $source at [cell::when $vector]"
             }
             set power [expr {$power + $current * $volts}]
+            if {$source eq "vvdd"} {
+                set supply $current
+            }
         }
-        dict set leakage [cell::when $vector] [expr {$power * 1e12}]
+        dict set leakage [cell::when $vector] [list [expr {$power * 1e12}] $supply]
     }
     return $leakage
 }
@@ -458,6 +480,7 @@ proc char::cell {session options cell corner driver thresholds slews loads} {
 
     set vdd [dict get $corner vdd]
     set span [expr {[lindex $driver end 0] - [lindex $driver 0 0]}]
+    set static [leakage $session $context $description $vdd]
     set points [dict get $options points]
     set arcs [dict create]
     set count 0
@@ -474,14 +497,17 @@ proc char::cell {session options cell corner driver thresholds slews loads} {
                 set load [lindex $loads $j]
                 set where "$context, input $pin[expr {[dict size $state] ? " when [cell::when $state]" : ""}], slew $slew ns, load $load pF"
                 set figures [transient $session $where $description $pin $state $switching \
-                    $slew $load $span $vdd $thresholds]
+                    $slew $load $span $vdd $thresholds $static]
                 incr count
                 dict set arcs $pin [cell::when $state] $point [dict create state $state \
                     switching $switching figures $figures]
             }
         }
     }
-    set leakage [leakage $session $context $description $vdd]
+    set leakage [dict create]
+    dict for {when figures} $static {
+        dict set leakage $when [lindex $figures 0]
+    }
     set area ""
     if {[dict get $options lef] ne ""} {
         set area [lef_area [string map [list "{cell}" $cell] [dict get $options lef]] $cell]
@@ -502,10 +528,6 @@ proc char::main {argv} {
         set word [lindex $argv $index]
         if {[string index $word 0] eq "-"} {
             set key [string range $word 1 end]
-            if {$key eq "options"} {
-                set char::spice_options [lindex $argv [incr index]]
-                continue
-            }
             if {$key eq "steps"} {
                 set steps [lindex $argv [incr index]]
                 if {![string is integer -strict $steps] || $steps < 10} {

@@ -86,12 +86,12 @@ char/characterise.tcl characterises one corner in one ngspice session, driven fr
 |---|---|
 | grid | the kit's 7 input slews (0.0186 to 2.5074 ns) by 7 loads (0.001 to 0.3 pF) |
 | thresholds | delay at 50%, slew from 20% to 80% |
-| input edge | the rising output edge of a kit sg13g2_inv_1 (driven by a 0.0966 ns ramp into 0.0234 pF), normalised and scaled to each slew; a falling input is its mirror image, as in signoff's [models] waveform, which char/driver.toml gives |
+| input edge | the rising output edge of a kit sg13g2_inv_1 (driven by a 0.0966 ns ramp into 0.0234 pF), normalised and scaled to each slew; a falling input is its mirror image, as in signoff's [models] waveform, which char/driver.toml gives; the characteriser applies it through a B source whose pwl() of time forces no time points at its corners, which about halves a transient's time points |
 | side states | every state of the other inputs in which the input switches an output, at every grid point |
 | transient | one a state and grid point, with the rising and the falling input edge |
 | window | each edge gets 1 ns, plus the input's span, plus twice the slew, plus 25 ns/pF times the load and 5 fF |
 | step | local truncation error with method=gear, reltol=1e-5 and trtol=1, and a step limit of the window over 50 |
-| energy | from VDD over each edge's window, less the leakage of the states before and after and less C.VDD^2 of each output the supply charges, shared among the outputs the edge switches |
+| energy | from VDD over each edge's window, less the leakage of the states before and after (their operating points' VDD current) and less C.VDD times the rise of each output that the supply charges, shared among the outputs the edge switches |
 | leakage | an operating point for every input vector, with the power of VDD and of every input held high (their gate leakage) |
 | pin capacitance | the input's charge over the swing at 0.0966 ns and 0.0234 pF, the mean of the side states with their range |
 
