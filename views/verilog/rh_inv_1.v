@@ -7,6 +7,6 @@ module rh_inv_1 (Y, A);
   not (Y, A);
 
   specify
-    (A => Y) = (0.121568, 0.126339);
+    (A => Y) = (0.121588, 0.126363);
   endspecify
 endmodule
