@@ -40,9 +40,17 @@ namespace eval rh {
     variable psd_bottom 1.76
     variable psd_top_gap 0.03
 
+    # Horizontal Metal2 tracks, for cells whose islands Metal1 and poly
+    # cannot join; they keep 0.26 um from the rails, because the block's
+    # power grid lays Metal2 over the rails without regard to a cell's OBS
+    variable track_y {0.58 1.00 1.42 1.84 2.26 2.68 3.10}
+    variable metal2_space 0.21
+    variable metal2_area 0.144
+
     variable cell ""
     variable width 0
     variable diffusions [list]
+    variable track_vias [list]
 }
 
 source [file join $rh::root rules read.tcl]
@@ -119,6 +127,7 @@ proc rh::begin {name sites} {
     set cell $name
     set width [expr {$sites * $site}]
     variable diffusions [list]
+    variable track_vias [list]
 
     drc off
     cellname rename (UNNAMED) $name
@@ -324,6 +333,109 @@ proc rh::via1 {x y {endcap y}} {
     }
 }
 
+# height of a Metal2 track
+proc rh::track {index} {
+    variable track_y
+    return [lindex $track_y $index]
+}
+
+# Via1 on a Metal2 track, its Metal1 landing long along m1 (x or y); the
+# Metal2 is long along x, so that neighbouring tracks keep their space
+proc rh::track_via {net track x {m1 y}} {
+    variable cell
+    variable track_y
+    variable track_vias
+    variable via_size
+    variable via_enclosure
+    variable via_endcap
+    if {![string is integer -strict $track] || $track < 0 || $track >= [llength $track_y]} {
+        error "$cell: track '$track' of net $net is not one of the template's tracks 0 to [expr {[llength $track_y] - 1}]"
+    }
+    if {![string is double -strict $x]} {
+        error "$cell: via of net $net on track $track has x '$x', which is not a number"
+    }
+    if {$m1 ni {x y}} {
+        error "$cell: via of net $net has Metal1 long along '$m1', not x or y"
+    }
+    set y [lindex $track_y $track]
+    set half [expr {$via_size / 2.0}]
+    set side [expr {$half + $via_enclosure}]
+    set end [expr {$half + $via_endcap}]
+    paint_box via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    if {$m1 eq "y"} {
+        metal [expr {$x - $side}] [expr {$y - $end}] [expr {$x + $side}] [expr {$y + $end}]
+    } else {
+        metal [expr {$x - $end}] [expr {$y - $side}] [expr {$x + $end}] [expr {$y + $side}]
+    }
+    metal2 [expr {$x - $end}] [expr {$y - $side}] [expr {$x + $end}] [expr {$y + $side}]
+    lappend track_vias [list $track $net $x]
+}
+
+# The Metal2 of every net on every track, from its first via to its last.
+# Two nets that meet or come closer than Metal2's space on one track, or a
+# run below Metal2's minimum area, stop the build.
+proc rh::tracks {} {
+    variable cell
+    variable track_y
+    variable track_vias
+    variable via_size
+    variable via_enclosure
+    variable via_endcap
+    variable metal2_space
+    variable metal2_area
+    set end [expr {$via_size / 2.0 + $via_endcap}]
+    set side [expr {$via_size / 2.0 + $via_enclosure}]
+    set runs [dict create]
+    foreach via $track_vias {
+        lassign $via track net x
+        set key [list $track $net]
+        if {[dict exists $runs $key]} {
+            lassign [dict get $runs $key] left right
+            dict set runs $key [list [expr {min($left, $x)}] [expr {max($right, $x)}]]
+        } else {
+            dict set runs $key [list $x $x]
+        }
+    }
+    set spans [list]
+    dict for {key span} $runs {
+        lassign $key track net
+        lassign $span left right
+        set x1 [expr {$left - $end}]
+        set x2 [expr {$right + $end}]
+        set area [expr {($x2 - $x1) * 2 * $side}]
+        if {$area < $metal2_area - 1e-6} {
+            error "$cell: Metal2 of $net on track $track has an area of [format %.4f $area] um2, below [format %.3f $metal2_area]"
+        }
+        lappend spans [list $track $x1 $x2 $net]
+    }
+
+    # by track, then from left to right; each run against the furthest
+    # reach of the runs before it on its track
+    set track ""
+    foreach span [lsort -integer -index 0 [lsort -real -index 1 $spans]] {
+        lassign $span this x1 x2 net
+        if {$this ne $track} {
+            set track $this
+            set reach ""
+        }
+        if {$reach ne ""} {
+            lassign $reach reach_x reach_net
+            set gap [expr {$x1 - $reach_x}]
+            if {$gap < 0} {
+                error "$cell: Metal2 of $net and $reach_net overlap on track $track"
+            }
+            if {$gap < $metal2_space - 1e-6} {
+                error "$cell: Metal2 of $net and $reach_net on track $track lie [format %.3f $gap] um apart, less than [format %.2f $metal2_space]"
+            }
+        }
+        if {$reach eq "" || $x2 > [lindex $reach 0]} {
+            set reach [list $x2 $net]
+        }
+        set y [lindex $track_y $track]
+        metal2 $x1 [expr {$y - $side}] $x2 [expr {$y + $side}]
+    }
+}
+
 # signal pin: a Metal1 landing for a Via1 centred at (x, y), x on the site grid
 proc rh::pin {name x y direction} {
     variable cell
@@ -347,8 +459,9 @@ proc rh::pin {name x y direction} {
     port use signal
 }
 
-# Label of an inner net on Metal1 at (x, y), without a port, for checks that
-# need the net's name (RH.OUT.1); the Metal1 must already be there
+# Label of an inner net on Metal1 at (x, y), without a port, for checks and
+# benches that need the net's name (RH.OUT.1, the swing bench's probes); the
+# Metal1 must already be there
 proc rh::net_label {name x y} {
     box [um $x] [um $y] [um $x] [um $y]
     label $name c metal1

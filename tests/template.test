@@ -104,6 +104,34 @@ tcltest::test template.wrong_port {a layout port that the schematic lacks fails}
     draw wrong_port
 } -match glob -result "exit 1 case wrong_port: tc_cell: layout ports {B VDD VSS Y} differ from schematic ports {A VDD VSS Y}"
 
+tcltest::test template.tracks_apart {two nets on a track exactly Metal2's space apart, each run at the minimum area, build} -body {
+    draw tracks_apart
+} -result "exit 0"
+
+tcltest::test template.tracks_close {two nets on a track 0.005 um inside Metal2's space fail} -body {
+    draw tracks_close
+} -result "exit 1 case tracks_close: tc_cell: Metal2 of Q and P on track 2 lie 0.205 um apart, less than 0.21"
+
+tcltest::test template.tracks_close_reversed {the same with the nets listed and placed the other way round fails} -body {
+    draw tracks_close_reversed
+} -result "exit 1 case tracks_close_reversed: tc_cell: Metal2 of P and Q on track 2 lie 0.205 um apart, less than 0.21"
+
+tcltest::test template.tracks_overlap {a run inside another net's run on the same track fails} -body {
+    draw tracks_overlap
+} -result "exit 1 case tracks_overlap: tc_cell: Metal2 of Q and P overlap on track 2"
+
+tcltest::test template.tracks_area_below {a run 0.01 um short of Metal2's minimum area fails} -body {
+    draw tracks_area_below
+} -result "exit 1 case tracks_area_below: tc_cell: Metal2 of P on track 2 has an area of 0.1428 um2, below 0.144"
+
+tcltest::test template.tracks_no_track {a via on a track the template lacks fails} -body {
+    draw tracks_no_track
+} -result "exit 1 case tracks_no_track: tc_cell: track '7' of net P is not one of the template's tracks 0 to 6"
+
+tcltest::test template.tracks_garbled {a via whose x is not a number fails} -body {
+    draw tracks_garbled
+} -result "exit 1 case tracks_garbled: tc_cell: via of net P on track 2 has x 'abc', which is not a number"
+
 tcltest::test template.no_cell {make_cell without a cell fails} -body {
     make_cell ""
 } -result "exit 1 make_cell: RH_CELL is not set"

@@ -15,6 +15,7 @@ if {[catch {
     set input_name A
     set input_x 0.48
     set rule_value ""
+    set track_vias {}
     source [file join [file dirname [info script]] $case.tcl]
 
     # a case may change one value of the project's rules, in a copy

@@ -19,3 +19,9 @@ rh::pin Y 0.96 1.60 output
 rh::polycontact 0.55 1.60 0.705
 rh::metal 0.335 1.43 0.63 1.77
 rh::pin $input_name $input_x 1.60 input
+
+# Metal2 runs of the case, a via each {net track x}
+foreach via $track_vias {
+    rh::track_via {*}$via
+}
+rh::tracks
