@@ -17,7 +17,7 @@ VERILOG := $(CELLS:%=build/verilog/%.v)
 MODELS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v)
 DATASHEETS := $(CELLS:%=build/datasheets/%.md) $(CELLS:%=build/datasheets/%.png)
 
-.PHONY: all cells views klvs hardening extract liberty verilog characterisation datasheets check tests clean
+.PHONY: all cells views klvs hardening extract liberty verilog characterisation datasheets truth check tests clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -89,6 +89,10 @@ klvs: cells
 
 hardening: cells
 	tclsh rules/hardening_check.tcl $(CELLS)
+
+# Table 1 of the alternative-logic paper through the committed Verilog views
+truth: views/verilog/rh_fa_1.v views/verilog/rh_xor2_1.v tests/truth/truth.tcl tests/truth/truth_tb.v
+	tclsh tests/truth/truth.tcl tests/fixtures/alternative_logic_table1.txt views/verilog/rh_fa_1.v views/verilog/rh_xor2_1.v
 
 tests: cells characterisation
 	tclsh tests/all.tcl

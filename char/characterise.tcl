@@ -24,9 +24,12 @@ namespace eval char {
     # The step limit is the window over this count. The local truncation
     # error of trtol=1 and reltol=1e-5 sets the step on every edge, and the
     # step test shows that halving and quartering the limit moves no delay
-    # or slew by more than 0.5% or 1 ps.
+    # or slew by more than 0.5% or 1 ps. The trapezoidal rule keeps the
+    # delays and slews at least as close to a run at reltol=1e-6 and a
+    # quarter of the step as gear does, in about a fifth less time
+    # (char/method_study.tcl).
     variable steps 50
-    variable spice_options "method=gear reltol=1e-5 trtol=1"
+    variable spice_options "method=trap reltol=1e-5 trtol=1"
 
     # the grid point of pin capacitance and of the Verilog specify delays
     variable reference_point {1 1}
@@ -342,6 +345,11 @@ proc char::transient {session context description pin state switching slew load 
         "meas tran q2 integ i(vvdd) from=[fmt $t2] to=[fmt $stop]" \
         "meas tran c1 integ i(b$in) from=[fmt $t1] to=[fmt $t2]" \
         "meas tran c2 integ i(b$in) from=[fmt $t2] to=[fmt $stop]"
+
+    # The plot goes once it is measured. ngspice keeps every plot of a
+    # session, and with a thousand of them a corner of four cells took about
+    # 1.8 times as long as with each plot destroyed.
+    lappend measures "destroy all"
     set values [ngspice::values [ngspice::run $session $measures "$context: measures"]]
 
     # every output must have settled at its function's value before each edge ends
@@ -440,6 +448,7 @@ proc char::leakage {session context description vdd} {
         dict for {source volts} $sources {
             lappend commands "print -i($source)"
         }
+        lappend commands "destroy all"
         set reply [ngspice::run $session $commands "$context: leakage at [cell::when $vector]"]
         set power 0.0
         set supply ""

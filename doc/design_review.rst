@@ -321,7 +321,10 @@ column says whether the covering test or run exists in the repository today.
        (and2, two xor2 and a21o), and the project binds that ratio at 1.0 or
        more. The budget of the bench grows to 14 CPU-minutes a corner.
      - qcrit_ratio and qcrit_ratio_kitfa of the upset bench at tt and ss
-     - not yet built
+     - rh_fa_1 is built with two fingers in every branch of SN and CON
+       (MN14A to MP17B in its schematic). qcrit_ratio and qcrit_ratio_kitfa
+       wait for the upset bench and rh_famirror_1, and their rows stay in
+       signoff/pending.
    * - DR23
      - The step rule of DR18 (within 1 ps of a run at a quarter of the step)
        forces steps of slew/16 to slew/64 at slews of 0.64 ns and more. The
@@ -337,8 +340,10 @@ column says whether the covering test or run exists in the repository today.
      - exists. char.step runs rh_inv_1 and rh_xor2_1 at the fastest and the
        slowest grid corner at the step limit, half of it and a quarter of it,
        and every delay and slew agrees within 0.5% or 1 ps. The local
-       truncation error (method=gear, reltol=1e-5, trtol=1) sets the step on
-       the edges, and the limit is the window over 50.
+       truncation error (method=trap, reltol=1e-5, trtol=1) sets the step on
+       the edges, and the limit is the window over 50. char/method_study.tcl
+       compares these settings and gear's with a run at reltol=1e-6 and a
+       quarter of the step.
    * - DR24
      - With the search of the plan, rh_fa_1, the mirror adder and the
        kit-built adder took 319, 317 and 299 CPU-seconds at ss in a stand-in.

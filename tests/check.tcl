@@ -1,6 +1,7 @@
-# make check: builds the cells, runs the KLayout LVS gate, the project's own
-# tests and signoff, prints each stage's time and the open rows of
-# signoff/pending, and ends with one line "N passed, N failed".
+# make check: builds the cells, runs the KLayout LVS gate, the hardening
+# deck, the characterisation, the truth table, the project's own tests and
+# signoff, prints each stage's time and the open rows of signoff/pending,
+# and ends with one line "N passed, N failed".
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
@@ -12,6 +13,7 @@ set stages {
     klvs       2  {make klvs}
     hardening  1  {make hardening}
     liberty    12 {make characterisation}
+    truth      1  {make truth}
     tests      2  {tclsh tests/all.tcl}
     signoff    24 {signoff run signoff/rh.toml}
 }
@@ -58,6 +60,7 @@ proc run_stage {name budget command} {
 set tallies {
     klvs      {klvs: (\d+) passed, (\d+) failed}
     hardening {hardening: (\d+) passed, (\d+) failed}
+    truth     {truth: \d+ rows, (\d+) passed, (\d+) failed}
     tests     {tests: (\d+) passed, (\d+) failed}
 }
 

@@ -7,6 +7,6 @@ module rh_inv_1 (Y, A);
   not (Y, A);
 
   specify
-    (A => Y) = (0.121588, 0.126363);
+    (A => Y) = (0.121596, 0.12631);
   endspecify
 endmodule
