@@ -33,13 +33,19 @@ proc sizing::netlist {cdl changes} {
     foreach line [split [read $channel] \n] {
         if {[regexp {^(M\w+)\s+(.*)$} $line -> name rest]} {
             if {[dict exists $widths $name]} {
-                regsub {W=[0-9.]+u} $rest "W=[dict get $widths $name]u" rest
+                if {![regsub {W=[0-9.]+u} $rest "W=[dict get $widths $name]u" rest]} {
+                    error "$cdl: $name has no width to change"
+                }
+                dict unset widths $name
             }
             set line "X$name [string map {W= w= L= l=} $rest]"
         }
         lappend lines $line
     }
     close $channel
+    if {[dict size $widths] > 0} {
+        error "$cdl has no device [join [dict keys $widths] {, }]"
+    }
     return [join $lines \n]
 }
 
@@ -47,17 +53,34 @@ proc sizing::full_adder {a b ci} {
     return [list [expr {$a ^ $b ^ $ci}] [expr {($a & $b) | ($a & $ci) | ($b & $ci)}]]
 }
 
-# worst delays in ps of each input and output direction
-proc sizing::run {corner changes rundir} {
+# keeps the greater of a key's delays
+proc sizing::record {worstName key picoseconds} {
+    upvar 1 $worstName worst
+    if {![dict exists $worst $key] || $picoseconds > [dict get $worst $key]} {
+        dict set worst $key $picoseconds
+    }
+}
+
+# one measured delay in seconds from ngspice's output
+proc sizing::delay {output name deck} {
+    if {![regexp -line "^$name\\s+=\\s+(\\S+)" $output -> seconds] || ![string is double -strict $seconds]} {
+        error "no delay $name: see $deck"
+    }
+    return $seconds
+}
+
+# worst delays in ps of each input and output direction, over the given
+# inputs and levels of the other two
+proc sizing::run {corner changes rundir {pins {a b ci}} {states {{0 0} {0 1} {1 0} {1 1}}}} {
     set vdd [dict get $corner vdd]
     set folder [file join $rundir [join [dict keys $changes] _]]
     file mkdir $folder
     char::write_spiceinit $folder
     set subcircuit [netlist [file join $::root cells rh_fa_1 rh_fa_1.cdl] $changes]
     set worst [dict create]
-    foreach pin {a b ci} {
+    foreach pin $pins {
         set others [lsearch -all -inline -not -exact {a b ci} $pin]
-        foreach levels {{0 0} {0 1} {1 0} {1 1}} {
+        foreach levels $states {
             set deck [file join $folder d_${pin}_[join $levels ""].sp]
             set channel [open $deck w]
             puts $channel "* rh_fa_1 sizing, input $pin"
@@ -99,14 +122,8 @@ proc sizing::run {corner changes rundir} {
                     if {$new == $old} {
                         continue
                     }
-                    if {![regexp -line "^$name$edge\\s+=\\s+(\\S+)" $output -> seconds]} {
-                        error "no delay $name$edge for input $pin at [join $levels {}]: see $deck"
-                    }
-                    set key [list $pin $name [expr {$new ? "rise" : "fall"}]]
-                    set picoseconds [expr {$seconds * 1e12}]
-                    if {![dict exists $worst $key] || $picoseconds > [dict get $worst $key]} {
-                        dict set worst $key $picoseconds
-                    }
+                    set seconds [delay $output $name$edge $deck]
+                    record worst [list $pin $name [expr {$new ? "rise" : "fall"}]] [expr {$seconds * 1e12}]
                 }
             }
         }
@@ -120,11 +137,16 @@ proc sizing::main {argv} {
     for {set index 0} {$index < [llength $argv]} {incr index} {
         set word [lindex $argv $index]
         if {$word eq "-corner"} {
+            if {$index + 1 >= [llength $argv]} {
+                error "-corner needs a corner name"
+            }
             set corner_name [lindex $argv [incr index]]
         } elseif {[regexp {^([\w.]+)=(.+)$} $word -> name spec]} {
             set changes [dict create]
             foreach item [split $spec ,] {
-                lassign [split $item :] group width
+                if {![regexp {^(\w+):([0-9.]+)$} $item -> group width] || ![string is double -strict $width] || $width <= 0} {
+                    error "cannot read '$item' in '$word': a change is GROUP:WIDTH in um"
+                }
                 dict set changes $group $width
             }
             dict set variants $name $changes
@@ -150,7 +172,9 @@ proc sizing::main {argv} {
     }
 }
 
-if {[catch {sizing::main $argv} message]} {
-    puts stderr "fa_sizing: $message"
-    exit 1
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {sizing::main $argv} message]} {
+        puts stderr "fa_sizing: $message"
+        exit 1
+    }
 }

@@ -17,7 +17,7 @@ All devices are sg13_lv_nmos and sg13_lv_pmos with L = 0.13 um at VDD = 1.2 V. E
 
 rh_fa_1 is the alternative-logic adder in modified DPL of "Low Power CMOS Full Adder Cells based on Alternative Logic for High-Speed Arithmetic Applications" (sections 2 and 3, full adder 2). The first stage forms X = A ? BN : BI, XN = A ? BI : BN, GN = A ? BN : AN and PN = A ? AN : BN, and the multiplexers form SN = CI ? X : XN and CON = CI ? PN : GN, so CI reaches only the gates of the multiplexers and of the CN inverter, and the path from CI to CO is one pass stage and one inverter. Its input inverters are 0.60 um and 1.24 um wide, the first-stage branches 0.65 um and 1.24 um, the pull-down 0.65 um and the pull-up 0.67 um. The multiplexer branches have two fingers of 0.50 um and 0.67 um each, and the output inverters take the full device heights. The S-stage and CO-stage diffusions lie 2.02 um apart at their nearest (RH.OUT.1 asks for 2.0 um).
 
-The sizes come from benches/sizing/fa_sizing.tcl, which runs the schematic at ss with each output loaded by four kit inverters and prints the worst rising and falling delay of each arc. With first-stage PMOS of 0.67 um every falling delay was 11% to 32% longer than the rising one, and at the full 1.24 um the arcs from A and B agree within 9%. From CI the fall is still 13% (CI to S, 271.2 against 239.6 ps) and 15% (CI to CO, 205.8 against 178.5 ps) longer, in the run of the committed schematic. Multiplexer PMOS at the full height evens them only by slowing both edges (CI to CO 201.5 and 218.3 ps), so that part of the sizing stays open in signoff/pending.
+The sizes come from benches/sizing/fa_sizing.tcl, which runs the schematic at ss with each output loaded by four kit inverters and prints the worst rising and falling delay of each arc. With first-stage PMOS of 0.67 um every falling delay was 11% to 32% longer than the rising one, and at the full 1.24 um the arcs from A and B agree within 9%. From CI the fall is still 13% (CI to S, 271.2 against 239.6 ps) and 15% (CI to CO, 205.8 against 178.5 ps) longer, in the run of the committed schematic. Multiplexer PMOS at the full height evens them only by slowing both edges (CI to CO 201.5 and 218.3 ps), so that part of the sizing stays open in signoff/pending. tests/sizing.test checks the bench's choice of the worst delay in both orders, its width changes and its refusal of a missing or garbled measure, change or device, and compares its four delays from CI with A high and B low with a second deck that times the named edges with rise= and fall= (within 1 ps or 0.5%).
 
 The other cells of the library (the mirror adder, the other adders, the majority gate and the wider drives) are not built yet and stand as rows in signoff/pending.
 
