@@ -177,8 +177,14 @@ column says whether the covering test or run exists in the repository today.
        the sizes and delays of both adders beside the ratio.
      - the sizes and delays printed by the upset bench, and the mirror
        adder's datasheet
-     - not yet built. The rule stands in the pending row
-       plan:cell:rh_famirror_1.
+     - exists for the sizing. rh_famirror_1 has rh_fa_1's output inverters,
+       and benches/sizing/fa_sizing.tcl at ss gives its schematic a slowest
+       arc of 380.9 ps against rh_fa_1's 540.3 ps with every stack device at
+       the template's full heights. Narrower stacks are slower (434.0 ps at
+       NMOS 0.50 um and PMOS 0.67 um), and no wider device fits a row, so
+       the full heights were fixed before the upset bench first ran. From CI
+       and from A to S the mirror adder is slower arc by arc (CI to CO 243.9
+       against 205.8 ps).
    * - DR14
      - Side states chosen only at the grid's centre make XOR and adder tables
        optimistic elsewhere. An input whose switching point is 50 mV off

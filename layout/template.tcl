@@ -21,7 +21,7 @@ namespace eval rh {
     variable site 0.48
     variable rail_half 0.22
     variable nwell_edge 1.75
-    variable nwell_top 4.20
+    variable nwell_top 4.17
     variable nwell_overhang 0.24
     variable band_height 0.30
     variable contact 0.16

@@ -1,12 +1,6 @@
 package require tcltest
 tcltest::configure {*}$argv
 
-# Tests of the sizing bench of rh_fa_1 (benches/sizing/fa_sizing.tcl): its
-# worst-delay choice in both orders, its width changes, its refusal of a
-# missing measure, a garbled one, a garbled change and a missing device, and
-# one comparison of its delays from CI with a second simulation written
-# apart from it (tests/cases/sizing/ci_edges.sp).
-
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
@@ -57,6 +51,21 @@ tcltest::test sizing.no_group {a change of an unknown group fails} -body {
     sizing::netlist cells/rh_fa_1/rh_fa_1.cdl {nogroup 1.00}
 } -returnCodes error -result {no device group nogroup}
 
+tcltest::test sizing.no_cell_groups {a cell without device groups fails} -body {
+    set sizing::cell nocell
+    sizing::netlist cells/rh_fa_1/rh_fa_1.cdl {passp 1.00}
+} -cleanup {
+    set sizing::cell rh_fa_1
+} -returnCodes error -result {no device groups for cell nocell}
+
+tcltest::test sizing.mirror_change {a group of the mirror adder reaches its devices and no other} -body {
+    set sizing::cell rh_famirror_1
+    set text [sizing::netlist cells/rh_famirror_1/rh_famirror_1.cdl {sump 0.90}]
+    list [cdl_line $text MP9] [cdl_line $text MP4]
+} -cleanup {
+    set sizing::cell rh_fa_1
+} -result {{XMP9 SN CI PS3 VDD sg13_lv_pmos w=0.90u l=0.13u} {XMP4 PC2 A VDD VDD sg13_lv_pmos w=1.24u l=0.13u}}
+
 tcltest::test sizing.missing_device {a change of a group whose devices the schematic lacks fails} -body {
     sizing::netlist $cases/short.cdl {muxn 0.60}
 } -returnCodes error -match glob -result {*short.cdl has no device MN14A, *}
@@ -76,6 +85,10 @@ tcltest::test sizing.garbled_measure {a delay that is not a number fails} -body 
 tcltest::test sizing.garbled_change {a change that is not GROUP:WIDTH fails} -body {
     sizing::main {wide=passp:x}
 } -returnCodes error -result {cannot read 'passp:x' in 'wide=passp:x': a change is GROUP:WIDTH in um}
+
+tcltest::test sizing.cell_without_name {-cell without a name fails} -body {
+    sizing::main {-cell}
+} -returnCodes error -result {-cell needs a name}
 
 tcltest::test sizing.garbled_word {a word that is neither -corner nor a variant fails} -body {
     sizing::main {passp}

@@ -56,6 +56,17 @@ tcltest::test template.on_grid {a pin on the grid builds} -body {
     draw on_grid
 } -result "exit 0"
 
+# The NWell must keep the kit's profile, or a kit cell narrower than NW.b
+# between two rh cells leaves a notch in the row's well.
+tcltest::test template.nwell_profile {the NWell has the profile of the kit's sg13g2_fill_1} -body {
+    global run_root env
+    set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
+    set kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell gds sg13g2_stdcell.gds]
+    set drawn [exec $python tests/cases/template/nwell_profile.py [file join $run_root on_grid gds tc_cell.gds] tc_cell]
+    set kit_profile [exec $python tests/cases/template/nwell_profile.py $kit sg13g2_fill_1]
+    expr {$drawn eq $kit_profile ? "equal" : "tc_cell $drawn against sg13g2_fill_1 $kit_profile"}
+} -result equal
+
 tcltest::test template.off_grid {a pin 0.005 um off the grid fails} -body {
     draw off_grid
 } -result "exit 1 case off_grid: tc_cell: pin A at x 0.485 is off the 0.48 um grid"

@@ -1,5 +1,5 @@
-# Sizing study of rh_fa_1 on its schematic: the worst rising and falling
-# delay of S and CO from each input, each output loaded by four kit
+# Sizing study of a full adder on its schematic: the worst rising and
+# falling delay of S and CO from each input, each output loaded by four kit
 # sg13g2_inv_1. A variant such as passp:1.00 changes a group of widths.
 
 set here [file dirname [file normalize [info script]]]
@@ -8,17 +8,30 @@ source [file join $root char ngspice.tcl]
 source [file join $root char characterise.tcl]
 
 namespace eval sizing {
-    variable groups {
-        inn {MN0 MN1 MN2} inp {MP0 MP1 MP2} cnn {MN3} cnp {MP3}
-        passn {MN4 MN5 MN6 MN7 MN8 MN9 MN11 MN12} passp {MP4 MP5 MP6 MP7 MP8 MP9 MP11 MP12}
-        muxn {MN14A MN14B MN15A MN15B MN16A MN16B MN17A MN17B}
-        muxp {MP14A MP14B MP15A MP15B MP16A MP16B MP17A MP17B}
+    variable cell rh_fa_1
+    variable all_groups {
+        rh_fa_1 {
+            inn {MN0 MN1 MN2} inp {MP0 MP1 MP2} cnn {MN3} cnp {MP3}
+            passn {MN4 MN5 MN6 MN7 MN8 MN9 MN11 MN12} passp {MP4 MP5 MP6 MP7 MP8 MP9 MP11 MP12}
+            muxn {MN14A MN14B MN15A MN15B MN16A MN16B MN17A MN17B}
+            muxp {MP14A MP14B MP15A MP15B MP16A MP16B MP17A MP17B}
+        }
+        rh_famirror_1 {
+            carryn {MN0 MN1 MN2 MN3 MN4} carryp {MP0 MP1 MP2 MP3 MP4}
+            sumn {MN5 MN6 MN7 MN8 MN9 MN10 MN11} sump {MP5 MP6 MP7 MP8 MP9 MP10 MP11}
+            outn {MN12 MN13} outp {MP12 MP13}
+        }
     }
 }
 
 # the schematic as simulation subcircuits, with some widths changed
 proc sizing::netlist {cdl changes} {
-    variable groups
+    variable cell
+    variable all_groups
+    if {![dict exists $all_groups $cell]} {
+        error "no device groups for cell $cell"
+    }
+    set groups [dict get $all_groups $cell]
     set widths [dict create]
     dict for {group width} $changes {
         if {![dict exists $groups $group]} {
@@ -76,14 +89,15 @@ proc sizing::run {corner changes rundir {pins {a b ci}} {states {{0 0} {0 1} {1 
     set folder [file join $rundir [join [dict keys $changes] _]]
     file mkdir $folder
     char::write_spiceinit $folder
-    set subcircuit [netlist [file join $::root cells rh_fa_1 rh_fa_1.cdl] $changes]
+    variable cell
+    set subcircuit [netlist [file join $::root cells $cell $cell.cdl] $changes]
     set worst [dict create]
     foreach pin $pins {
         set others [lsearch -all -inline -not -exact {a b ci} $pin]
         foreach levels $states {
             set deck [file join $folder d_${pin}_[join $levels ""].sp]
             set channel [open $deck w]
-            puts $channel "* rh_fa_1 sizing, input $pin"
+            puts $channel "* $cell sizing, input $pin"
             puts $channel ".lib [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOSlv.lib] mos_[dict get $corner process]"
             puts $channel ".temp [dict get $corner temp]"
             puts $channel ".option method=gear reltol=1e-4"
@@ -91,7 +105,7 @@ proc sizing::run {corner changes rundir {pins {a b ci}} {states {{0 0} {0 1} {1 
             puts $channel $subcircuit
             puts $channel "vvdd vdd 0 $vdd"
             puts $channel "vvss vss 0 0"
-            puts $channel "xdut a b ci s co vdd vss rh_fa_1"
+            puts $channel "xdut a b ci s co vdd vss $cell"
             for {set load 0} {$load < 4} {incr load} {
                 puts $channel "xls$load ls$load s vdd vss sg13g2_inv_1"
                 puts $channel "xlc$load lc$load co vdd vss sg13g2_inv_1"
@@ -136,11 +150,16 @@ proc sizing::main {argv} {
     set variants [dict create schematic {}]
     for {set index 0} {$index < [llength $argv]} {incr index} {
         set word [lindex $argv $index]
-        if {$word eq "-corner"} {
+        if {$word in {-corner -cell}} {
             if {$index + 1 >= [llength $argv]} {
-                error "-corner needs a corner name"
+                error "$word needs a name"
             }
-            set corner_name [lindex $argv [incr index]]
+            set value [lindex $argv [incr index]]
+            if {$word eq "-corner"} {
+                set corner_name $value
+            } else {
+                set sizing::cell $value
+            }
         } elseif {[regexp {^([\w.]+)=(.+)$} $word -> name spec]} {
             set changes [dict create]
             foreach item [split $spec ,] {
@@ -159,8 +178,8 @@ proc sizing::main {argv} {
     }
     set corner [char::corner [file join $::root signoff rh.limits.toml] $corner_name]
     dict for {name changes} $variants {
-        set worst [run $corner $changes [file join $::root build sizing $corner_name $name]]
-        puts "$name at $corner_name ([expr {[dict size $changes] ? $changes : "as drawn"}]), worst delays in ps:"
+        set worst [run $corner $changes [file join $::root build sizing $sizing::cell $corner_name $name]]
+        puts "$sizing::cell $name at $corner_name ([expr {[dict size $changes] ? $changes : "as drawn"}]), worst delays in ps:"
         foreach pin {a b ci} {
             set cells [list]
             foreach output {s co} {
