@@ -40,7 +40,7 @@ layout/template.tcl draws the parts that every cell shares and reads its hardeni
 | PMOS Activ | y 3.30 down to at most 2.06 (1.24 wide at most) |
 | signal pins | Metal1 holding a Via1 landing centred on the 0.48 um grid |
 
-The tie bands have exactly the kit's profile, because a band of any other height does not abut every kit cell (design review DR12). The NWell has the kit's profile too. With its top at 4.20 um, a kit cell of one or two sites between two rh cells left a notch 0.03 um deep in the row's well, which the kit's NW.b rule (0.62 um) reports, and tests/template.test compares the drawn profile with that of the kit's sg13g2_fill_1. The template draws that profile and stops with an error when RH.TAP.1 or RH.TAP.2 asks for a higher band. The NMOS Activ stops 0.62 um below the well edge (RH.NW.1), and the PMOS Activ starts 0.31 um above it (NW.c). The 0.33 um between each tie band and the nearest device row is the kit's pSD rule for a tie beside a transistor.
+The tie bands have exactly the kit's profile, because a band of any other height does not abut every kit cell (design review DR12). The NWell has the kit's profile too. With its top at 4.20 um, kit cells two sites wide in all between two rh cells left a notch 0.48 um wide and 0.03 um deep in the row's well, which the kit's NW.b rule (0.62 um) reports, and tests/template.test compares the drawn profile with that of the kit's sg13g2_fill_1. The template draws that profile and stops with an error when RH.TAP.1 or RH.TAP.2 asks for a higher band. The NMOS Activ stops 0.62 um below the well edge (RH.NW.1), and the PMOS Activ starts 0.31 um above it (NW.c). The 0.33 um between each tie band and the nearest device row is the kit's pSD rule for a tie beside a transistor.
 
 rh::ndiff and rh::pdiff return the lower and upper edge of the Activ they draw, and contact columns take their spans from those edges (rh::span gives the longest span that Cnt.c allows). A contact column that lies less than 0.07 um inside an Activ drawn before it stops the build with an error that names the cell and the place (design review DR21). Gates are straight GatPoly rectangles across both rows. Poly off Activ may carry a gate's signal sideways under a Metal1 strip. Where a cell cannot be wired in Metal1 and poly alone, short vertical Metal2 jumpers centred on the 0.48 um grid are used, and the LEF covers them with OBS. rh_xor2_1 has three of them.
 
