@@ -85,10 +85,11 @@ column says whether the covering test or run exists in the repository today.
      - the stage time printed by CI, measured on two cores
      - exists. Each cell's deck is read once, the grid is walked with
        alterparam, one transient gives both edges of a state and grid point,
-       and every side state runs at every point. In the CI run of 6a1a6b3 on
-       two cores the stage took 104.0 s for 245 transients a corner
-       (doc/ci_budget.rst). The measurement on rh_fa_1 at ss waits for that
-       cell.
+       and every side state runs at every point. In the CI run of 1bab939 on
+       two cores the stage took 527.9 s for 1,127 transients a corner, 588 of
+       them rh_fa_1's (doc/ci_budget.rst). The 10 minutes a corner hold for
+       these four cells and not for the library of the plan, which stays in
+       plan:budget:ci.
    * - DR7
      - The upset bench with a 0 to 100 fC bracket and 16 halvings on 96
        copies of rh_fa_1 took about 12.5 minutes at one corner, or about 30
@@ -110,8 +111,8 @@ column says whether the covering test or run exists in the repository today.
        characterisation on the committed views.
      - a CI run under taskset -c 0,1, with every stage's time printed
      - make check prints every stage's time, and doc/ci_budget.rst gives the
-       times of the CI run of 6a1a6b3 on two cores and on all cores. The block
-       flow, the hardening deck and the upset bench are not built or measured.
+       times of the CI run of 1bab939 on two cores. The block flow and the
+       upset bench are not built or measured.
    * - DR9
      - The hand check of 6.0 fC on a 10 fF node cannot hold while the node
        also carries the bench's load inverter (2.87 fF), which gives 7.7 fC.
@@ -262,9 +263,10 @@ column says whether the covering test or run exists in the repository today.
        of the step, as a test shows (DR23 replaces this rule).
      - the characteriser's step test and the stage time on two cores
      - The Liberty stage has 12 minutes and the step test exists
-       (char.step). The stage time of the whole library waits for rh_fa_1,
-       and at the 0.4 s a transient of the run of 6a1a6b3 it would be about 28 minutes a
-       corner (doc/ci_budget.rst).
+       (char.step). In the CI run of 1bab939 the four cells took 527.9 s,
+       about 0.46 s a transient, and at that rate the library of the plan
+       would take about 32 minutes a corner (doc/ci_budget.rst), which stays
+       in plan:budget:ci.
    * - DR19
      - The narrowed-band fault as first planned (a band 0.20 um high over one
        site) leaves its pSD 0.26 um wide, and the kit's DRC reports pSD.a
@@ -349,7 +351,10 @@ column says whether the covering test or run exists in the repository today.
        truncation error (method=trap, reltol=1e-5, trtol=1) sets the step on
        the edges, and the limit is the window over 50. char/method_study.tcl
        compares these settings and gear's with a run at reltol=1e-6 and a
-       quarter of the step.
+       quarter of the step. In its run at ss on rh_inv_1, rh_mux2_1,
+       rh_xor2_1 and rh_fa_1, 18 of 6,468 delays and slews lay outside 0.5%
+       or 1 ps of that run with trap (the worst 2.03%) against 46 with gear
+       (the worst 1.92%), and trap took 601.5 s against gear's 709.6 s.
    * - DR24
      - With the search of the plan, rh_fa_1, the mirror adder and the
        kit-built adder took 319, 317 and 299 CPU-seconds at ss in a stand-in.

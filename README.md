@@ -109,6 +109,8 @@ char/characterise.tcl characterises one corner in one ngspice session, driven fr
 | leakage | an operating point for every input vector, with the power of VDD and of every input held high (their gate leakage) |
 | pin capacitance | the input's charge over the swing at 0.0966 ns and 0.0234 pF, the mean of the side states with their range |
 
+The simulator settings come from char/method_study.tcl, which characterises cells at one corner under a reference setting (method=gear, reltol=1e-6 and a quarter of the step limit) and under candidate settings, and counts the delays and slews of each candidate that lie outside 0.5% or 1 ps of the reference. In its run at ss on rh_inv_1, rh_mux2_1, rh_xor2_1 and rh_fa_1, the trapezoidal rule left 18 of 6,468 figures outside (the worst 2.03%) against 46 for gear (the worst 1.92%), and took 601.5 s against 709.6 s. On one transient of rh_famirror_1 at ss, reltol=1e-4 or trtol=7 took about half the time, but with either of them char.step finds slews that move by more than 0.5% and 1 ps at half the step limit. tests/method_study.test checks the study's comparison with figures inside and outside each bound in both orders and its refusal of a garbled setting and of a candidate that lacks a figure.
+
 The deck of a cell is read once, and the grid is walked with alterparam and reset. Each transient's plot is destroyed once it is measured, because ngspice keeps every plot of a session and a thousand of them slowed every later transient. Each command to ngspice is followed by an echoed marker, and the driver reads to the marker, so an ngspice error or a failed measure stops the run at once with the cell, corner, input, state and grid point. Every output must lie within 1% of the supply of its function's value at the end of each edge's window, or the run stops. Each state gets its own timing group with when, sdf_cond and its sense, and the default group holds the slowest state's delay and slew at each grid point and the mean of the states' energies. A single-input cell has one group. The Verilog view's specify delays are the tt table entries at 0.0966 ns and 0.0234 pF.
 
 ## Verification
@@ -132,13 +134,14 @@ The tools are on this machine: Magic 8.3 with the kit's Magic technology, KLayou
 
 `make check` prints each stage's time and the open rows of signoff/pending, and ends with a line `N passed, N failed`. .ci/run installs what is missing, sets HOME and TMPDIR, and calls `make check`.
 
-The times below are from .ci/run in a fresh clone of commit 6a1a6b3, run under taskset -c 0,1 on 2026-12-20 with an empty HOME (256 s in all). doc/ci_budget.rst also gives them on all cores.
+The times below are from .ci/run in a fresh clone of commit 1bab939, run under taskset -c 0,1 on 2026-12-21 with an empty HOME (796 s in all), with rh_inv_1, rh_xor2_1, rh_mux2_1 and rh_fa_1 built. doc/ci_budget.rst gives the characterisation's transients and times.
 
 | stage | budget on 2 cores | time |
 |---|---|---|
-| cells | 2 min | 1.4 s |
-| klvs | 2 min | 13.9 s |
-| hardening | 1 min | 3.1 s |
-| liberty | 12 min | 104.0 s |
-| tests | 2 min | 70.8 s |
-| signoff | 24 min | 62.7 s |
+| cells | 2 min | 2.9 s |
+| klvs | 2 min | 36.0 s |
+| hardening | 1 min | 4.2 s |
+| liberty | 12 min | 527.9 s |
+| truth | 1 min | 0.1 s |
+| tests | 2 min | 80.6 s |
+| signoff | 24 min | 143.6 s |
