@@ -109,7 +109,7 @@ char/characterise.tcl characterises one corner in one ngspice session, driven fr
 | leakage | an operating point for every input vector, with the power of VDD and of every input held high (their gate leakage) |
 | pin capacitance | the input's charge over the swing at 0.0966 ns and 0.0234 pF, the mean of the side states with their range |
 
-The simulator settings come from char/method_study.tcl, which characterises cells at one corner under a reference setting (method=gear, reltol=1e-6 and a quarter of the step limit) and under candidate settings, and counts the delays and slews of each candidate that lie outside 0.5% or 1 ps of the reference. In its run at ss on rh_inv_1, rh_mux2_1, rh_xor2_1 and rh_fa_1, the trapezoidal rule left 18 of 6,468 figures outside (the worst 2.03%) against 46 for gear (the worst 1.92%), and took 601.5 s against 709.6 s. On one transient of rh_famirror_1 at ss, reltol=1e-4 or trtol=7 took about half the time, but with either of them char.step finds slews that move by more than 0.5% and 1 ps at half the step limit. tests/method_study.test checks the study's comparison with figures inside and outside each bound in both orders and its refusal of a garbled setting and of a candidate that lacks a figure.
+The simulator settings come from char/method_study.tcl, which characterises cells at one corner under a reference setting (method=gear, reltol=1e-6 and a quarter of the step limit) and under candidate settings, and counts the delays and slews of each candidate that lie outside 0.5% or 1 ps of the reference. In its run at ss on rh_inv_1, rh_mux2_1, rh_xor2_1 and rh_fa_1, the trapezoidal rule left 18 of 6,468 figures outside (the worst 2.03%) against 46 for gear (the worst 1.92%), and took 601.5 s against 709.6 s. A second run with rh_famirror_1 added left 2 of its 3,528 figures outside with the trapezoidal rule (the worst 1.93%). On one transient of rh_famirror_1 at ss, reltol=1e-4 or trtol=7 took about half the time, but with either of them char.step finds slews that move by more than 0.5% and 1 ps at half the step limit, and in the second run reltol=1e-4 stopped on a measure of rh_xor2_1 that found no input edge at 0.0186 ns and 0.18 pF. tests/method_study.test checks the study's comparison with figures inside and outside each bound in both orders and its refusal of a garbled setting and of a candidate that lacks a figure.
 
 The deck of a cell is read once, and the grid is walked with alterparam and reset. Each transient's plot is destroyed once it is measured, because ngspice keeps every plot of a session and a thousand of them slowed every later transient. Each command to ngspice is followed by an echoed marker, and the driver reads to the marker, so an ngspice error or a failed measure stops the run at once with the cell, corner, input, state and grid point. Every output must lie within 1% of the supply of its function's value at the end of each edge's window, or the run stops. Each state gets its own timing group with when, sdf_cond and its sense, and the default group holds the slowest state's delay and slew at each grid point and the mean of the states' energies. A single-input cell has one group. The Verilog view's specify delays are the tt table entries at 0.0966 ns and 0.0234 pF.
 
