@@ -113,6 +113,49 @@ The simulator settings come from char/method_study.tcl, which characterises cell
 
 The deck of a cell is read once, and the grid is walked with alterparam and reset. Each transient's plot is destroyed once it is measured, because ngspice keeps every plot of a session and a thousand of them slowed every later transient. Each command to ngspice is followed by an echoed marker, and the driver reads to the marker, so an ngspice error or a failed measure stops the run at once with the cell, corner, input, state and grid point. Every output must lie within 1% of the supply of its function's value at the end of each edge's window, or the run stops. Each state gets its own timing group with when, sdf_cond and its sense, and the default group holds the slowest state's delay and slew at each grid point and the mean of the states' energies. A single-input cell has one group. The Verilog view's specify delays are the tt table entries at 0.0966 ns and 0.0234 pF.
 
+## Upset study
+
+benches/seu/seu.tcl is the critical-charge bench, which signoff runs at tt and ss as the command bench seu. It takes rh_fa_1, rh_famirror_1, rh_inv_1, rh_xor2_1, rh_mux2_1, the kit's sg13g2_inv_1, sg13g2_xor2_1 and sg13g2_mux2_1, and the kit-built adder, all as the netlists that signoff extracts. The kit-built adder is one adder bit as Yosys maps it onto the kit's cells (one sg13g2_and2_1, two sg13g2_xor2_1 and one sg13g2_a21o_1), wired as in tests/fixtures/kit_adder.v, whose note gives the command that made it.
+
+| setting | value |
+|---|---|
+| strike | double exponential current of 5 ps rise and 50 ps fall time constant, out of a node that is high and into a node that is low |
+| nodes | every internal and output net of the extracted netlist; in the kit-built adder also the nets between its cells |
+| states | every input vector, less those in which no conducting device holds the node (a device conducts when its gate passes its lower terminal, for PMOS its upper, by more than VDD/2); such a node is listed as floating |
+| drivers and loads | every input from a kit sg13g2_inv_1, every output into one |
+| upset | an output crosses VDD/2 away from its settled value within 1 ns of the strike's start |
+| search | 0 to 20 fC, the top doubled at most three times while it holds, then up to 7 halvings; a node stops once its bracket lies wholly above twice the least upper end in its cell |
+| result | a node's charge is the least over its states, a cell's the least over its nodes, printed as seu.qcrit_min_fc_CELL at the bracket's upper end |
+| ratios | the lower end of the numerator's bracket over the upper end of the denominator's; overlapping brackets are halved up to 4 more times, and a ratio still undecided counts as not met |
+
+The current is that of a 1 pF capacitor driven with the pulse's integral, copied into the node by a current-controlled source, because an EXP source under the 20 ps step limit delivered 3% too little charge. The copies of one cell, a node and state each at its own trial charge, share a deck of up to 32 copies, and the decks are spread over one ngspice session for each core, each in its own folder. A node that still holds at 160 fC is printed as such and counts as 160 fC. Besides the figures the bench prints every node and state with its bracket, the floating node states, the nodes of rh_fa_1 below the mirror adder's least charge, and both adders' device sizes and delays from CI.
+
+seu.qcrit_ratio is rh_fa_1's least charge over rh_famirror_1's and the specification binds it at 1.0 or more. The project binds four more ratios at 1.0 or more, rh_inv_1, rh_xor2_1 and rh_mux2_1 each over the kit cell of the same function, and rh_fa_1 over the kit-built adder.
+
+| cell | least charge at tt (fC) | node | least charge at ss (fC) | node |
+|---|---:|---|---:|---|
+| rh_fa_1 | 16.406 to 16.562 | SN | 12.500 to 12.656 | S, CO |
+| rh_famirror_1 | 14.844 to 15.000 | SN | 11.562 to 11.719 | SN |
+| rh_inv_1 | 18.750 to 18.906 | Y | 12.344 to 12.500 | Y |
+| rh_xor2_1 | 12.031 to 12.188 | XNB | 9.375 to 9.531 | XNB |
+| rh_mux2_1 | 12.031 to 12.188 | XB | 9.375 to 9.531 | XB |
+| sg13g2_inv_1 | 17.344 to 17.500 | Y | 11.406 to 11.562 | Y |
+| sg13g2_xor2_1 | 11.719 to 11.875 | X | 8.281 to 8.438 | X |
+| sg13g2_mux2_1 | 15.469 to 15.625 | net6 | 11.719 to 11.875 | net6 |
+| kit-built adder | 11.719 to 11.875 | S | 8.281 to 8.438 | S |
+
+| ratio | tt | ss |
+|---|---:|---:|
+| qcrit_ratio (rh_fa_1 over rh_famirror_1) | 1.0938 | 1.0667 |
+| qcrit_ratio_inv | 1.0714 | 1.0676 |
+| qcrit_ratio_xor2 | 1.0132 | 1.1111 |
+| qcrit_ratio_mux2 | 0.7700 | 0.7895 |
+| qcrit_ratio_kitfa (rh_fa_1 over the kit-built adder) | 1.3816 | 1.4815 |
+
+At both corners no node of rh_fa_1 lies below the mirror adder's least charge. Both adders share their output inverters, so their least charges lie close, and the kit-built adder, whose S comes straight from a kit sg13g2_xor2_1, is the comparison that shows the gain. rh_mux2_1 misses its row, because XB, between its transmission gates and its output inverter, takes about 9.5 fC at ss against the kit multiplexer's 11.9 fC, and the row stays in signoff/pending until the cell is re-sized.
+
+The search is checked against a hand calculation in every run. A bare 10 fF capacitor held at VDD through 1 GOhm, with no load, must upset at C.VDD/2, inside its final bracket widened by 1%, and the run fails otherwise (5.9375 to 6.0938 fC at tt and 5.3125 to 5.4688 fC at ss). tests/seu.test holds the bench's tests: the least over states and nodes with unequal values in both orders, the first bracket, a doubling, a node upsetting at exactly 160 fC and one holding just past it, the early stop at exactly twice and just past twice the least, the ratio of 12.66 fC over 12.70 fC, which is halved further and never passes, the kit inverter against itself, which stays undecided and fails, the floating rule at exactly VDD/2 and just past it, the hand check at 1.2, 1.08 and 1.1 V, the step limit of 20 ps against 5 ps on the inverters, and a garbled netlist, a missing cell, an ngspice error and an unreadable header, each of which must fail the run. In one run of the whole bench with the step limit at 5 ps, made while the bench was written, the adders' least charges agreed with the 20 ps run within one step, while some strong states far above a cell's least charge moved by 2 to 27 steps.
+
 ## Verification
 
 The sign-off is `signoff`, a command on this machine that the project needs and does not modify. `signoff run signoff/rh.toml` judges the cells' kit DRC, abutment with kit cells, LVS with netgen on Magic's extraction, the extracted netlists, LEF, originality against the kit, the function in ngspice against the Verilog and the Liberty, the Liberty in OpenSTA and Yosys, the Liberty's tables against fresh ngspice runs, and the rebuilt views. Only a last line of SIGNOFF PASS signs the library off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason. signoff/rh.limits.toml is locked from the specification and is never edited.
