@@ -62,7 +62,10 @@ column says whether the covering test or run exists in the repository today.
        of its check. The first block holds a duplicate accumulator of mirror
        adders.
      - the upset bench run at tt and ss in CI, specification row qcrit_ratio
-     - not yet built
+     - exists for the adders. rh_famirror_1 and the upset bench are built
+       with rh_fa_1, and signoff runs the bench at tt and ss in every CI
+       run. In the CI run of 04e3771 qcrit_ratio reads 1.0938 at tt and
+       1.0667 at ss. The duplicate accumulator waits for the block.
    * - DR5
      - The KLayout LVS gate passed a cell whose CDL had NMOS w=0.50u against
        0.74u drawn, because run_lvs.py logs a mismatch and exits 0, and with
@@ -87,9 +90,9 @@ column says whether the covering test or run exists in the repository today.
        alterparam, one transient gives both edges of a state and grid point,
        and every side state runs at every point. In the CI run of 1bab939 on
        two cores the stage took 527.9 s for 1,127 transients a corner, 588 of
-       them rh_fa_1's (doc/ci_budget.rst). The 10 minutes a corner hold for
-       these four cells and not for the library of the plan, which stays in
-       plan:budget:ci.
+       them rh_fa_1's. With rh_famirror_1 added, the CI run of 04e3771 took
+       872.9 s for 1,715 (doc/ci_budget.rst), over the budget, which stays
+       open in plan:budget:ci.
    * - DR7
      - The upset bench with a 0 to 100 fC bracket and 16 halvings on 96
        copies of rh_fa_1 took about 12.5 minutes at one corner, or about 30
@@ -100,7 +103,12 @@ column says whether the covering test or run exists in the repository today.
        CPU-minutes a corner, measured, and the bench's minutes setting is
        taken from it.
      - the bench's time in the signoff log, measured on two cores
-     - not yet built
+     - exists. The bracket of 0 to 20 fC is doubled at most three times and
+       halved 7 times (DR17), over one ngspice session for each core. The
+       bench prints its CPU time, 473.5 s at tt and 469.8 s at ss in the CI
+       run of 04e3771 (doc/ci_budget.rst). Its minutes setting (19) is twice the longest CPU
+       time of a corner measured on two cores while it was written
+       (571 s at ss), so that both corners may share the two cores.
    * - DR8
      - The CI budget on two cores was the 8-core figure doubled, but stages
        that spread over eight workers slow by up to four times on two. With
@@ -111,8 +119,8 @@ column says whether the covering test or run exists in the repository today.
        characterisation on the committed views.
      - a CI run under taskset -c 0,1, with every stage's time printed
      - make check prints every stage's time, and doc/ci_budget.rst gives the
-       times of the CI run of 1bab939 on two cores. The block flow and the
-       upset bench are not built or measured.
+       times of the CI run of 04e3771 on two cores, the upset bench's among
+       them. The block flow is not built or measured.
    * - DR9
      - The hand check of 6.0 fC on a 10 fF node cannot hold while the node
        also carries the bench's load inverter (2.87 fF), which gives 7.7 fC.
@@ -120,7 +128,10 @@ column says whether the covering test or run exists in the repository today.
      - The hand check uses a bare capacitor with no load, held through
        1 GOhm, and expects C.VDD/2 at the corner's VDD.
      - the bench's hand-check test at tt and ss
-     - not yet built
+     - exists. Every run of the bench strikes a bare 10 fF capacitor held at
+       VDD through 1 GOhm and fails unless C.VDD/2 lies inside its final
+       bracket widened by 1% (5.9375 to 6.0938 fC at tt, 5.3125 to
+       5.4688 fC at ss). tests/seu.test runs it at 1.2, 1.08 and 1.1 V.
    * - DR10
      - After an error ngspice -p waits for its next command, so a driver that
        reads until its measures appear hangs on a garbled netlist until the
@@ -250,7 +261,11 @@ column says whether the covering test or run exists in the repository today.
        on two cores. The window and step are cut before any cell, node or
        state.
      - the bench's CPU time per corner in the CI budget
-     - not yet built
+     - exists. The search takes 7 halvings and a window of 1 ns from the
+       strike's start with a step limit of 20 ps, and seu.step_limit checks
+       the inverters' charges at that limit against a quarter of it within
+       one step. In the CI run of 04e3771 a corner used at most 473.5
+       CPU-seconds, within the 14 CPU-minutes that DR22 set.
    * - DR18
      - At 85 transients a point over 49 points a corner takes 4,165
        transients, about 625 s at 0.15 s each, which exceeds the 600 s budget
@@ -263,10 +278,10 @@ column says whether the covering test or run exists in the repository today.
        of the step, as a test shows (DR23 replaces this rule).
      - the characteriser's step test and the stage time on two cores
      - The Liberty stage has 12 minutes and the step test exists
-       (char.step). In the CI run of 1bab939 the four cells took 527.9 s,
-       about 0.46 s a transient, and at that rate the library of the plan
-       would take about 32 minutes a corner (doc/ci_budget.rst), which stays
-       in plan:budget:ci.
+       (char.step). In the CI run of 04e3771 the five cells took 872.9 s,
+       about 0.48 s a transient, over the budget, and at that rate the
+       library of the plan would take about 34 minutes a corner
+       (doc/ci_budget.rst). Both stay open in plan:budget:ci.
    * - DR19
      - The narrowed-band fault as first planned (a band 0.20 um high over one
        site) leaves its pSD 0.26 um wide, and the kit's DRC reports pSD.a
@@ -329,10 +344,11 @@ column says whether the covering test or run exists in the repository today.
        (and2, two xor2 and a21o), and the project binds that ratio at 1.0 or
        more. The budget of the bench grows to 14 CPU-minutes a corner.
      - qcrit_ratio and qcrit_ratio_kitfa of the upset bench at tt and ss
-     - rh_fa_1 is built with two fingers in every branch of SN and CON
-       (MN14A to MP17B in its schematic). qcrit_ratio and qcrit_ratio_kitfa
-       wait for the upset bench and rh_famirror_1, and their rows stay in
-       signoff/pending.
+     - exists. rh_fa_1 has two fingers in every branch of SN and CON (MN14A
+       to MP17B in its schematic). In the CI run of 04e3771 its least charge
+       lies on SN at tt (16.406 to 16.562 fC) and on S and CO at ss (12.500
+       to 12.656 fC), qcrit_ratio reads 1.0938 and 1.0667, and
+       qcrit_ratio_kitfa 1.3816 and 1.4815, at tt and ss.
    * - DR23
      - The step rule of DR18 (within 1 ps of a run at a quarter of the step)
        forces steps of slew/16 to slew/64 at slews of 0.64 ns and more. The
@@ -365,7 +381,11 @@ column says whether the covering test or run exists in the repository today.
        least charge found so far in its cell, and it is printed with that
        bracket. The budget is 14 CPU-minutes a corner, measured.
      - the bench's CPU time in the CI budget
-     - not yet built
+     - exists. tests/seu.test stops a node whose bracket starts just past
+       twice the least upper end and lets one at exactly twice go on, and
+       every node that stopped early is printed with its bracket. In the CI
+       run of 04e3771 a corner used at most 473.5 CPU-seconds against 14
+       CPU-minutes.
    * - DR25
      - After DR13 and DR22 the weakest node of both adders is the same output
        inverter into the same load, and the margins of the probe are two
@@ -380,7 +400,9 @@ column says whether the covering test or run exists in the repository today.
        rows.
      - the bench's test with two charges inside one step, which must not
        pass
-     - not yet built
+     - exists. tests/seu.test halves 12.66 fC over 12.70 fC further and never
+       passes it, passes the reverse, and fails the kit inverter against
+       itself as undecided after four more halvings.
    * - DR26
      - The 2% of the hand check is finer than the search's step of 0.156 fC
        (2.6% of 6 fC). The check passes today only by where the grid falls,
@@ -390,7 +412,9 @@ column says whether the covering test or run exists in the repository today.
      - The check passes when C.VDD/2 lies inside the final bracket widened by
        1%.
      - the bench's hand-check test at tt, ss and 1.1 V
-     - not yet built
+     - exists. tests/seu.test passes C.VDD/2 at the bracket widened by exactly
+       1% and fails it just past, and runs the hand check at 1.2, 1.08 and
+       1.1 V (5.4688 to 5.6250 fC at 1.1 V).
    * - DR27
      - The built rh_xor2_1 fails the row that the plan now binds. On
        extracted netlists at ss its least charge is 8.32 fC (X high, held by
@@ -401,7 +425,7 @@ column says whether the covering test or run exists in the repository today.
        tie-band change, and the row stays in signoff/pending until the bench
        shows it met.
      - seu.qcrit_ratio_xor2 at tt and ss
-     - The output inverters of rh_xor2_1 now take the full device heights
-       (NMOS 0.65 um, PMOS 1.24 um). seu.qcrit_ratio_xor2 is not yet
-       measured, and the row stays in signoff/pending
-       (plan:spec:qcrit_ratio_xor2).
+     - met. The output inverters of rh_xor2_1 take the full device heights
+       (NMOS 0.65 um, PMOS 1.24 um), and in the CI run of 04e3771
+       seu.qcrit_ratio_xor2 reads 1.0132 at tt and 1.1111 at ss, its least
+       charge now on XNB. The row left signoff/pending.

@@ -130,7 +130,7 @@ benches/seu/seu.tcl is the critical-charge bench, which signoff runs at tt and s
 
 The current is that of a 1 pF capacitor driven with the pulse's integral, copied into the node by a current-controlled source, because an EXP source under the 20 ps step limit delivered 3% too little charge. The copies of one cell, a node and state each at its own trial charge, share a deck of up to 32 copies, and the decks are spread over one ngspice session for each core, each in its own folder. A node that still holds at 160 fC is printed as such and counts as 160 fC. Besides the figures the bench prints every node and state with its bracket, the floating node states, the nodes of rh_fa_1 below the mirror adder's least charge, and both adders' device sizes and delays from CI.
 
-seu.qcrit_ratio is rh_fa_1's least charge over rh_famirror_1's and the specification binds it at 1.0 or more. The project binds four more ratios at 1.0 or more, rh_inv_1, rh_xor2_1 and rh_mux2_1 each over the kit cell of the same function, and rh_fa_1 over the kit-built adder.
+seu.qcrit_ratio is rh_fa_1's least charge over rh_famirror_1's and the specification binds it at 1.0 or more. The figures below are from signoff in the CI run of 04e3771, where the bench used 473.5 CPU-seconds at tt and 469.8 at ss. The project binds four more ratios at 1.0 or more, rh_inv_1, rh_xor2_1 and rh_mux2_1 each over the kit cell of the same function, and rh_fa_1 over the kit-built adder.
 
 | cell | least charge at tt (fC) | node | least charge at ss (fC) | node |
 |---|---:|---|---:|---|
@@ -177,14 +177,14 @@ The tools are on this machine: Magic 8.3 with the kit's Magic technology, KLayou
 
 `make check` prints each stage's time and the open rows of signoff/pending, and ends with a line `N passed, N failed`. .ci/run installs what is missing, sets HOME and TMPDIR, and calls `make check`.
 
-The times below are from .ci/run in a fresh clone of commit 1bab939, run under taskset -c 0,1 on 2026-12-21 with an empty HOME (796 s in all), with rh_inv_1, rh_xor2_1, rh_mux2_1 and rh_fa_1 built. doc/ci_budget.rst gives the characterisation's transients and times.
+The times below are from .ci/run in a fresh clone of commit 04e3771, run under taskset -c 0,1 on 2026-12-21 with an empty HOME (1,676 s in all), with all five cells built and the upset bench in signoff. doc/ci_budget.rst gives the characterisation's transients and the bench's CPU time. The Liberty stage is over its budget and stands in signoff/pending.
 
 | stage | budget on 2 cores | time |
 |---|---|---|
-| cells | 2 min | 2.9 s |
-| klvs | 2 min | 36.0 s |
-| hardening | 1 min | 4.2 s |
-| liberty | 12 min | 527.9 s |
+| cells | 2 min | 3.7 s |
+| klvs | 2 min | 32.9 s |
+| hardening | 1 min | 3.9 s |
+| liberty | 12 min | 872.9 s |
 | truth | 1 min | 0.1 s |
-| tests | 2 min | 80.6 s |
-| signoff | 24 min | 143.6 s |
+| tests | 2 min | 79.5 s |
+| signoff | 24 min | 683.3 s |
