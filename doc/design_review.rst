@@ -41,7 +41,12 @@ column says whether the covering test or run exists in the repository today.
        neighbours that share a gate are listed apart.
      - the spacing script's test on a layout of known geometry with both
        kinds of neighbour
-     - not yet built
+     - exists. benches/spacing/spacing.py measures to other islands only and
+       lists gate neighbours apart, and tests/spacing.test has two nets
+       across a gate, which must be gate neighbours and never the least
+       distance. The upset bench prints each node's spacing beside its
+       charge. The inner nets of the kit's cells carry no label in the
+       kit's GDS and print without spacing (signoff/pending).
    * - DR3
      - RH.TAP.2 claimed a well tie within 1 um of every PMOS, but PMOS Activ
        from y 2.06 lies 1.54 um from the band at 3.60.

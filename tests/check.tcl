@@ -1,7 +1,7 @@
 # make check: builds the cells, runs the KLayout LVS gate, the hardening
 # deck, the characterisation, the truth table, the project's own tests and
-# signoff, prints each stage's time and the open rows of signoff/pending,
-# and ends with one line "N passed, N failed".
+# signoff, prints each stage's time, both adders' upset table and the open
+# rows of signoff/pending, and ends with one line "N passed, N failed".
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
@@ -89,6 +89,49 @@ foreach {name budget command} $stages {
     } else {
         incr failed
     }
+}
+
+# The upset bench's node table of both adders at each corner, with each
+# node's charge and spacing, from signoff's log of the bench; it is also
+# written to build/upset_CORNER.txt.
+proc upset_report {} {
+    foreach corner {tt ss} {
+        set log [file join build signoff rh spec seu $corner command.log]
+        if {![file readable $log]} {
+            puts "check: no log of the upset bench at $corner ($log)"
+            return 0
+        }
+        set channel [open $log r]
+        set lines [split [read $channel] \n]
+        close $channel
+        set report [list]
+        foreach cell {rh_fa_1 rh_famirror_1} {
+            set start [lsearch -exact $lines "$cell: critical charge of each node and state"]
+            if {$start < 0} {
+                puts "check: the upset bench at $corner printed no node table of $cell"
+                return 0
+            }
+            lappend report "$cell at $corner: least charge of each node, and its spacing"
+            foreach line [lrange $lines [expr {$start + 1}] end] {
+                if {![string match "  *" $line]} {
+                    break
+                }
+                if {![string match "    *" $line]} {
+                    lappend report $line
+                }
+            }
+        }
+        set channel [open [file join build upset_$corner.txt] w]
+        puts $channel [join $report \n]
+        close $channel
+        puts "\n[join $report \n]"
+    }
+    return 1
+}
+if {[upset_report]} {
+    incr passed
+} else {
+    incr failed
 }
 
 puts "\nopen rows of signoff/pending:"

@@ -424,4 +424,33 @@ tcltest::test seu.header_error {a header that ngspice cannot read fails the run}
     bench bad_header tt 1.2 "* header\n.include /nowhere/models.lib\n.param vdd=1.2\n" "" {}
 } -match glob -result {1 *seu: *ngspice*}
 
+tcltest::test seu.spacing_least_first {a node of the kit-built adder takes the least spacing of its kit cells, the least first} -body {
+    set table [seu::parse_spacing "sg13g2_and2_1 X 0.500 net1 -\nsg13g2_xor2_1 X 0.700 net3 -"]
+    set description [dict create name kitfa places [dict create _1_ {{sg13g2_and2_1 X} {sg13g2_xor2_1 X}}]]
+    seu::spacing_text $table $description _1_
+} -result {0.500 um from net1 in sg13g2_and2_1}
+
+tcltest::test seu.spacing_least_last {a node of the kit-built adder takes the least spacing of its kit cells, the least last} -body {
+    set table [seu::parse_spacing "sg13g2_and2_1 X 0.700 net1 -\nsg13g2_xor2_1 X 0.500 net3 -"]
+    set description [dict create name kitfa places [dict create _1_ {{sg13g2_and2_1 X} {sg13g2_xor2_1 X}}]]
+    seu::spacing_text $table $description _1_
+} -result {0.500 um from net3 in sg13g2_xor2_1}
+
+tcltest::test seu.spacing_by_name {a node of a cell takes its net's spacing whatever the case of its name} -body {
+    set table [seu::parse_spacing "rh_fa_1 SN 0.950 X,XN X,XN\nrh_fa_1 A nodiffusion - -"]
+    list [seu::spacing_text $table {name rh_fa_1} sn] [seu::spacing_text $table {name rh_fa_1} A] [seu::spacing_text $table {name rh_fa_1} net9]
+} -result {{0.950 um from X,XN} {no spacing, no labelled net of that name in another island} {no spacing, no labelled net of that name in another island}}
+
+tcltest::test seu.spacing_garbled {a spacing line that is not five words fails} -body {
+    seu::parse_spacing "rh_fa_1 SN 0.950"
+} -returnCodes error -result {spacing: cannot read 'rh_fa_1 SN 0.950'}
+
+tcltest::test seu.spacing_not_number {a spacing distance that is no number fails} -body {
+    seu::parse_spacing "rh_fa_1 SN far X -"
+} -returnCodes error -result {spacing: distance 'far' of rh_fa_1 SN is not a number}
+
+tcltest::test seu.spacing_empty {an empty spacing reply fails} -body {
+    seu::parse_spacing ""
+} -returnCodes error -result {spacing: no nets in the reply}
+
 tcltest::cleanupTests

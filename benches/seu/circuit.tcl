@@ -295,6 +295,7 @@ proc seu::describe_kit_adder {netlist netlist_path gate_path} {
     }
     set ports [concat $inputs $outputs $supplies]
     set text [list ".subckt kitfa $ports"]
+    set places [dict create]
     set devices [list]
     set internal [list]
     foreach wire [dict get $gates wires] {
@@ -329,6 +330,12 @@ proc seu::describe_kit_adder {netlist netlist_path gate_path} {
         foreach net [dict get $subckt nets] {
             if {$net ni [dict get $subckt ports]} {
                 lappend internal $name.$net
+                dict lappend places $name.$net [list $type $net]
+            }
+        }
+        dict for {pin wire} $pins {
+            if {$wire ni $supplies} {
+                dict lappend places $wire [list $type $pin]
             }
         }
         foreach device [dict get $subckt devices] {
@@ -345,7 +352,7 @@ proc seu::describe_kit_adder {netlist netlist_path gate_path} {
     }
     lappend text ".ends kitfa"
     check_case kitfa [concat $ports $internal]
-    return [dict create name kitfa model kitfa ports $ports inputs $inputs outputs $outputs \
+    return [dict create name kitfa model kitfa ports $ports inputs $inputs outputs $outputs places $places \
         nodes [concat $internal $outputs] nets [concat $inputs $outputs $internal] \
         devices $devices text [join $text \n] logic [dict get $logic kitfa]]
 }

@@ -33,6 +33,10 @@ namespace eval seu {
     }
     variable adders {rh_fa_1 rh_famirror_1}
 
+    # layouts for the spacing column
+    variable layout_pattern build/gds/%s.gds
+    variable kit_gds {ihp-sg13g2 libs.ref sg13g2_stdcell gds sg13g2_stdcell.gds}
+
     # parse of a copy, in transients of it
     variable rebuild_rounds 2.0
 
@@ -683,6 +687,92 @@ proc seu::hand_check {base} {
     return $holds
 }
 
+# Spacing of every net from benches/spacing/spacing.py, keyed by cell and
+# net name in upper case: the least distance to another island and the net
+# there. The rh cells are read from the GDS that make cells builds, the kit's
+# cells from the kit's GDS.
+proc seu::spacings {descriptions} {
+    global env seu_root
+    variable layout_pattern
+    variable kit_gds
+    set python [expr {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne "" ? $env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
+    set kit_cells [list]
+    set runs [list]
+    foreach description $descriptions {
+        set cell [dict get $description name]
+        if {$cell eq "kitfa"} {
+            foreach place [dict values [dict get $description places]] {
+                foreach {type net} [join $place] {
+                    lappend kit_cells $type
+                }
+            }
+        } elseif {[string match sg13g2_* $cell]} {
+            lappend kit_cells $cell
+        } else {
+            lappend runs [list [file join $seu_root [format $layout_pattern $cell]] $cell]
+        }
+    }
+    if {[llength $kit_cells] > 0} {
+        lappend runs [list [file join $env(PDK_ROOT) {*}$kit_gds] {*}[lsort -unique $kit_cells]]
+    }
+    set table [dict create]
+    foreach run $runs {
+        set reply [exec $python [file join $seu_root benches spacing spacing.py] {*}$run 2>@1]
+        set table [dict merge $table [parse_spacing $reply]]
+    }
+    return $table
+}
+
+proc seu::parse_spacing {reply} {
+    set table [dict create]
+    foreach line [split [string trim $reply] \n] {
+        if {[catch {llength $line} count] || $count != 5} {
+            error "spacing: cannot read '$line'"
+        }
+        lassign $line cell net distance other
+        if {![string is double -strict $distance] && $distance ni {none nodiffusion}} {
+            error "spacing: distance '$distance' of $cell $net is not a number"
+        }
+        dict set table [list $cell [string toupper $net]] [list $distance $other]
+    }
+    if {[dict size $table] == 0} {
+        error "spacing: no nets in the reply"
+    }
+    return $table
+}
+
+# the spacing of one node, the least over the kit cells that it touches in
+# the kit-built adder
+proc seu::spacing_text {table description node} {
+    set cell [dict get $description name]
+    if {$cell eq "kitfa"} {
+        set places [dict get $description places $node]
+    } else {
+        set places [list [list $cell $node]]
+    }
+    set best ""
+    foreach place $places {
+        lassign $place type net
+        set key [list $type [string toupper $net]]
+        if {![dict exists $table $key]} {
+            continue
+        }
+        lassign [dict get $table $key] distance other
+        if {![string is double -strict $distance]} {
+            continue
+        }
+        if {$best eq "" || $distance < [lindex $best 0]} {
+            set best [list $distance $other $type]
+        }
+    }
+    if {$best eq ""} {
+        return "no spacing, no labelled net of that name in another island"
+    }
+    lassign $best distance other type
+    set where [expr {$cell eq "kitfa" ? " in $type" : ""}]
+    return "[format %.3f $distance] um from $other$where"
+}
+
 proc seu::report {descriptions copies floating} {
     variable ratios
     variable adders
@@ -692,20 +782,22 @@ proc seu::report {descriptions copies floating} {
         dict set run [dict get $description name] $description
     }
 
-    # every node and state
+    # every node and state, with its spacing
+    set table [spacings $descriptions]
     set groups [groups $copies]
     foreach description $descriptions {
         set cell [dict get $description name]
         puts ""
         puts "$cell: critical charge of each node and state"
         foreach node [dict get $description nodes] {
+            set spacing [spacing_text $table $description $node]
             if {![dict exists $groups [list $cell $node]]} {
-                puts "  $node: floating in every state"
+                puts "  $node: floating in every state; $spacing"
                 continue
             }
             set ids [dict get $groups [list $cell $node]]
             set status [expr {"early" in [lmap k $ids {dict get $copies $k status}] ? "early" : ""}]
-            puts "  $node: [describe [node_bracket $copies $ids] $status]"
+            puts "  $node: [describe [node_bracket $copies $ids] $status]; $spacing"
             foreach k $ids {
                 set copy [dict get $copies $k]
                 set level [expr {[dict get $seu::plan $k sign] > 0 ? "high" : "low"}]

@@ -306,4 +306,10 @@ fa::pad $r5 A 2 $g_pull up
 rh::metal [expr {$r5 - 0.145}] $low_bar [expr {$r5 + 0.145}] $mid_line
 rh::pin A $r5 $mid_line input
 
+# inner nets that the layout names for the spacing bench
+rh::net_label BI $bi 0.80
+rh::net_label BN $bn 0.80
+rh::net_label CN $cn 0.80
+rh::net_label AN $an 0.80
+
 rh::tracks

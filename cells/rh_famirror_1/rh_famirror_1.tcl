@@ -187,4 +187,15 @@ mirror::led [expr {$j4 - 0.5 * $pitch}] $high $g4 $high
 rh::track_via SN 5 $g4
 rh::metal [expr {$g4 - 0.105}] $high [expr {$g4 + 0.105}] [expr {[rh::track 5] + 0.145}]
 
+# The series nodes of the stacks carry contacts that join nothing, because
+# Magic writes no label on diffusion that is not a port, and the spacing
+# bench names nets by their Metal1 labels.
+foreach {x n_net p_net} [list [expr {$e0 + 2 * $pitch}] NC2 PC2 \
+        [expr {$j0 + $pitch}] NS3 PS3 [expr {$j0 + 2 * $pitch}] NS2 PS2] {
+    rh::ncontact $x {*}$n_span
+    rh::pcontact $x {*}$p_span
+    rh::net_label $n_net $x 0.80
+    rh::net_label $p_net $x 2.70
+}
+
 rh::tracks

@@ -159,3 +159,9 @@ rh::metal [expr {$s2 - 0.08}] 2.65 [expr {$s2 + 0.08}] 3.78
 # A0N drain
 column $a0n_drain $full_n $full_p
 rh::metal [expr {$a0n_drain - 0.08}] 0.53 [expr {$a0n_drain + 0.08}] 3.25
+
+# inner nets that the layout names for the spacing bench
+rh::net_label SN $sn_drain 0.80
+rh::net_label XB $d1 $lane2
+rh::net_label A0N $a0n_drain 0.80
+rh::net_label A1N $d0 [expr {([lindex $bottom_channel 0] + [lindex $bottom_channel 1]) / 2.0}]

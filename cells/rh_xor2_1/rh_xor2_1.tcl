@@ -223,3 +223,10 @@ rh::polycontact 7.89 $out_gate_y $g_xnb
 column $xn_drain $out_n $out_p
 rh::metal [expr {$xn_drain - 0.08}] 0.53 [expr {$xn_drain + 0.08}] 3.25
 rh::pin XN 8.16 $pin_y output
+
+# inner nets that the layout names for the spacing bench
+rh::net_label AN $an_drain 0.80
+rh::net_label BI $bi_drain 0.80
+rh::net_label BN $bn_drain 0.80
+rh::net_label XB $d1 $lane2
+rh::net_label XNB $d3 $lane2

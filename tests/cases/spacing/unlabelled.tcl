@@ -1,0 +1,3 @@
+# P and an island without a label 0.50 um apart
+island P 0.50 0.60 1.00 1.10
+rh::paint_box ndiff 1.50 0.60 2.00 1.10

@@ -156,6 +156,14 @@ At both corners no node of rh_fa_1 lies below the mirror adder's least charge. B
 
 The search is checked against a hand calculation in every run. A bare 10 fF capacitor held at VDD through 1 GOhm, with no load, must upset at C.VDD/2, inside its final bracket widened by 1%, and the run fails otherwise (5.9375 to 6.0938 fC at tt and 5.3125 to 5.4688 fC at ss). tests/seu.test holds the bench's tests: the least over states and nodes with unequal values in both orders, the first bracket, a doubling, a node upsetting at exactly 160 fC and one holding just past it, the early stop at exactly twice and just past twice the least, the ratio of 12.66 fC over 12.70 fC, which is halved further and never passes, the kit inverter against itself, which stays undecided and fails, the floating rule at exactly VDD/2 and just past it, the hand check at 1.2, 1.08 and 1.1 V, the step limit of 20 ps against 5 ps on the inverters, and a garbled netlist, a missing cell, an ngspice error and an unreadable header, each of which must fail the run. In one run of the whole bench with the step limit at 5 ps, made while the bench was written, the adders' least charges agreed with the 20 ps run within one step, while some strong states far above a cell's least charge moved by 2 to 27 steps.
 
+### Node spacing
+
+benches/spacing/spacing.py measures, in KLayout Python on a cell's GDS, how far each signal net's diffusion lies from that of any other signal net in another diffusion island, and names that net. Nets are built as the hardening deck builds them, from Activ less GatPoly, Cont, GatPoly, Metal1, Via1 and Metal2 with the labels on Metal1 and Metal2 (and the pin text on Activ and Metal1 that the kit's cells carry). Nets in the same island that share a gate with a net are listed apart as its gate neighbours, because they lie one gate length away everywhere. Each net prints as one line, `CELL NET DISTANCE_UM NEAREST GATE_NEIGHBOURS`, where the distance is `none` when no other island holds a signal net and `nodiffusion` for a net that reaches only gates, and a net without a label is named by its place (`unlabelled@X,Y`). A missing or garbled GDS, a missing cell, a cell without labels and a tie band on neither rail stop the script with an error.
+
+The upset bench runs it on the GDS of every rh cell and on the kit's GDS, and prints each node's spacing beside its charge. A node of the kit-built adder takes the least spacing of the kit cells that it touches, each measured in its own layout. Every inner net of the rh cells carries a label for this, and the series nodes of rh_famirror_1's stacks carry a contact that joins nothing, because Magic writes no label on diffusion that is not a port. The kit's GDS names only the pins, so the inner nets of the kit cells (net1 to net6) print without spacing, and that gap stands in signoff/pending. `make check` prints both adders' nodes with their charge and spacing at tt and ss from signoff's log of the bench, and writes them to build/upset_tt.txt and build/upset_ss.txt.
+
+tests/spacing.test draws its layouts with Magic Tcl scripts in tests/cases/spacing/: two islands 0.50 um apart must give exactly 0.500 and a pair 0.505 um apart 0.505, two nets across a gate must be gate neighbours and never the least distance, the least of 0.55, 0.70 and 0.90 um must be found with the nearest drawn first and drawn last, and a missing GDS, a missing cell, a cell without labels, a text file and a GDS cut short must fail. One case compares the script with a hand calculation from the generator's coordinates: XN of rh_xor2_1 lies (8.025 + 0.065) - (7.26 + 0.15) = 0.680 um from BN's island, from the XN gate's right edge to the BN drain's Activ edge, and the script gives 0.680. tests/seu.test checks the bench's side of it: the least spacing over a node's kit cells in both orders, names in either case, and a garbled, non-numeric or empty reply, which must fail.
+
 ## Verification
 
 The sign-off is `signoff`, a command on this machine that the project needs and does not modify. `signoff run signoff/rh.toml` judges the cells' kit DRC, abutment with kit cells, LVS with netgen on Magic's extraction, the extracted netlists, LEF, originality against the kit, the function in ngspice against the Verilog and the Liberty, the Liberty in OpenSTA and Yosys, the Liberty's tables against fresh ngspice runs, and the rebuilt views. Only a last line of SIGNOFF PASS signs the library off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason. signoff/rh.limits.toml is locked from the specification and is never edited.
