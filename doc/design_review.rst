@@ -69,7 +69,7 @@ column says whether the covering test or run exists in the repository today.
      - the upset bench run at tt and ss in CI, specification row qcrit_ratio
      - exists for the adders. rh_famirror_1 and the upset bench are built
        with rh_fa_1, and signoff runs the bench at tt and ss in every CI
-       run. In the CI run of 04e3771 qcrit_ratio reads 1.0938 at tt and
+       run. In the CI run of 253dc35 qcrit_ratio reads 1.0825 at tt and
        1.0667 at ss. The duplicate accumulator waits for the block.
    * - DR5
      - The KLayout LVS gate passed a cell whose CDL had NMOS w=0.50u against
@@ -95,8 +95,8 @@ column says whether the covering test or run exists in the repository today.
        alterparam, one transient gives both edges of a state and grid point,
        and every side state runs at every point. In the CI run of 1bab939 on
        two cores the stage took 527.9 s for 1,127 transients a corner, 588 of
-       them rh_fa_1's. With rh_famirror_1 added, the CI run of 04e3771 took
-       872.9 s for 1,715 (doc/ci_budget.rst), over the budget, which stays
+       them rh_fa_1's. With rh_famirror_1 added, the CI run of 253dc35 took
+       816.0 s for 1,715 (doc/ci_budget.rst), over the budget, which stays
        open in plan:budget:ci.
    * - DR7
      - The upset bench with a 0 to 100 fC bracket and 16 halvings on 96
@@ -110,8 +110,8 @@ column says whether the covering test or run exists in the repository today.
      - the bench's time in the signoff log, measured on two cores
      - exists. The bracket of 0 to 20 fC is doubled at most three times and
        halved 7 times (DR17), over one ngspice session for each core. The
-       bench prints its CPU time, 473.5 s at tt and 469.8 s at ss in the CI
-       run of 04e3771 (doc/ci_budget.rst). Its minutes setting (19) is twice the longest CPU
+       bench prints its CPU time, 479.3 s at tt and 447.8 s at ss in the CI
+       run of 253dc35 (doc/ci_budget.rst). Its minutes setting (19) is twice the longest CPU
        time of a corner measured on two cores while it was written
        (571 s at ss), so that both corners may share the two cores.
    * - DR8
@@ -124,7 +124,7 @@ column says whether the covering test or run exists in the repository today.
        characterisation on the committed views.
      - a CI run under taskset -c 0,1, with every stage's time printed
      - make check prints every stage's time, and doc/ci_budget.rst gives the
-       times of the CI run of 04e3771 on two cores, the upset bench's among
+       times of the CI run of 253dc35 on two cores, the upset bench's among
        them. The block flow is not built or measured.
    * - DR9
      - The hand check of 6.0 fC on a 10 fF node cannot hold while the node
@@ -269,7 +269,7 @@ column says whether the covering test or run exists in the repository today.
      - exists. The search takes 7 halvings and a window of 1 ns from the
        strike's start with a step limit of 20 ps, and seu.step_limit checks
        the inverters' charges at that limit against a quarter of it within
-       one step. In the CI run of 04e3771 a corner used at most 473.5
+       one step. In the CI run of 253dc35 a corner used at most 479.3
        CPU-seconds, within the 14 CPU-minutes that DR22 set.
    * - DR18
      - At 85 transients a point over 49 points a corner takes 4,165
@@ -283,9 +283,9 @@ column says whether the covering test or run exists in the repository today.
        of the step, as a test shows (DR23 replaces this rule).
      - the characteriser's step test and the stage time on two cores
      - The Liberty stage has 12 minutes and the step test exists
-       (char.step). In the CI run of 04e3771 the five cells took 872.9 s,
-       about 0.48 s a transient, over the budget, and at that rate the
-       library of the plan would take about 34 minutes a corner
+       (char.step). In the CI run of 253dc35 the five cells took 816.0 s,
+       about 0.46 s a transient, over the budget, and at that rate the
+       library of the plan would take about 32 minutes a corner
        (doc/ci_budget.rst). Both stay open in plan:budget:ci.
    * - DR19
      - The narrowed-band fault as first planned (a band 0.20 um high over one
@@ -350,9 +350,9 @@ column says whether the covering test or run exists in the repository today.
        more. The budget of the bench grows to 14 CPU-minutes a corner.
      - qcrit_ratio and qcrit_ratio_kitfa of the upset bench at tt and ss
      - exists. rh_fa_1 has two fingers in every branch of SN and CON (MN14A
-       to MP17B in its schematic). In the CI run of 04e3771 its least charge
+       to MP17B in its schematic). In the CI run of 253dc35 its least charge
        lies on SN at tt (16.406 to 16.562 fC) and on S and CO at ss (12.500
-       to 12.656 fC), qcrit_ratio reads 1.0938 and 1.0667, and
+       to 12.656 fC), qcrit_ratio reads 1.0825 and 1.0667, and
        qcrit_ratio_kitfa 1.3816 and 1.4815, at tt and ss.
    * - DR23
      - The step rule of DR18 (within 1 ps of a run at a quarter of the step)
@@ -389,7 +389,7 @@ column says whether the covering test or run exists in the repository today.
      - exists. tests/seu.test stops a node whose bracket starts just past
        twice the least upper end and lets one at exactly twice go on, and
        every node that stopped early is printed with its bracket. In the CI
-       run of 04e3771 a corner used at most 473.5 CPU-seconds against 14
+       run of 253dc35 a corner used at most 479.3 CPU-seconds against 14
        CPU-minutes.
    * - DR25
      - After DR13 and DR22 the weakest node of both adders is the same output
@@ -431,6 +431,6 @@ column says whether the covering test or run exists in the repository today.
        shows it met.
      - seu.qcrit_ratio_xor2 at tt and ss
      - met. The output inverters of rh_xor2_1 take the full device heights
-       (NMOS 0.65 um, PMOS 1.24 um), and in the CI run of 04e3771
+       (NMOS 0.65 um, PMOS 1.24 um), and in the CI run of 253dc35
        seu.qcrit_ratio_xor2 reads 1.0132 at tt and 1.1111 at ss, its least
        charge now on XNB. The row left signoff/pending.

@@ -130,12 +130,12 @@ benches/seu/seu.tcl is the critical-charge bench, which signoff runs at tt and s
 
 The current is that of a 1 pF capacitor driven with the pulse's integral, copied into the node by a current-controlled source, because an EXP source under the 20 ps step limit delivered 3% too little charge. The copies of one cell, a node and state each at its own trial charge, share a deck of up to 32 copies, and the decks are spread over one ngspice session for each core, each in its own folder. A node that still holds at 160 fC is printed as such and counts as 160 fC. Besides the figures the bench prints every node and state with its bracket, the floating node states, the nodes of rh_fa_1 below the mirror adder's least charge, and both adders' device sizes and delays from CI.
 
-seu.qcrit_ratio is rh_fa_1's least charge over rh_famirror_1's and the specification binds it at 1.0 or more. The figures below are from signoff in the CI run of 04e3771, where the bench used 473.5 CPU-seconds at tt and 469.8 at ss. The project binds four more ratios at 1.0 or more, rh_inv_1, rh_xor2_1 and rh_mux2_1 each over the kit cell of the same function, and rh_fa_1 over the kit-built adder.
+seu.qcrit_ratio is rh_fa_1's least charge over rh_famirror_1's and the specification binds it at 1.0 or more. The figures below are from signoff in the CI run of 253dc35, where the bench used 479.3 CPU-seconds at tt and 447.8 at ss. The project binds four more ratios at 1.0 or more, rh_inv_1, rh_xor2_1 and rh_mux2_1 each over the kit cell of the same function, and rh_fa_1 over the kit-built adder.
 
 | cell | least charge at tt (fC) | node | least charge at ss (fC) | node |
 |---|---:|---|---:|---|
 | rh_fa_1 | 16.406 to 16.562 | SN | 12.500 to 12.656 | S, CO |
-| rh_famirror_1 | 14.844 to 15.000 | SN | 11.562 to 11.719 | SN |
+| rh_famirror_1 | 15.000 to 15.156 | SN | 11.562 to 11.719 | SN |
 | rh_inv_1 | 18.750 to 18.906 | Y | 12.344 to 12.500 | Y |
 | rh_xor2_1 | 12.031 to 12.188 | XNB | 9.375 to 9.531 | XNB |
 | rh_mux2_1 | 12.031 to 12.188 | XB | 9.375 to 9.531 | XB |
@@ -146,7 +146,7 @@ seu.qcrit_ratio is rh_fa_1's least charge over rh_famirror_1's and the specifica
 
 | ratio | tt | ss |
 |---|---:|---:|
-| qcrit_ratio (rh_fa_1 over rh_famirror_1) | 1.0938 | 1.0667 |
+| qcrit_ratio (rh_fa_1 over rh_famirror_1) | 1.0825 | 1.0667 |
 | qcrit_ratio_inv | 1.0714 | 1.0676 |
 | qcrit_ratio_xor2 | 1.0132 | 1.1111 |
 | qcrit_ratio_mux2 | 0.7700 | 0.7895 |
@@ -185,14 +185,14 @@ The tools are on this machine: Magic 8.3 with the kit's Magic technology, KLayou
 
 `make check` prints each stage's time and the open rows of signoff/pending, and ends with a line `N passed, N failed`. .ci/run installs what is missing, sets HOME and TMPDIR, and calls `make check`.
 
-The times below are from .ci/run in a fresh clone of commit 04e3771, run under taskset -c 0,1 on 2026-12-21 with an empty HOME (1,676 s in all), with all five cells built and the upset bench in signoff. doc/ci_budget.rst gives the characterisation's transients and the bench's CPU time. The Liberty stage is over its budget and stands in signoff/pending.
+The times below are from .ci/run in a fresh clone of commit 253dc35, run under taskset -c 0,1 on 2026-12-21 with an empty HOME (1,626 s in all), with all five cells built and the upset bench in signoff. doc/ci_budget.rst gives the characterisation's transients and the bench's CPU time. The Liberty stage is over its budget and stands in signoff/pending.
 
 | stage | budget on 2 cores | time |
 |---|---|---|
-| cells | 2 min | 3.7 s |
-| klvs | 2 min | 32.9 s |
-| hardening | 1 min | 3.9 s |
-| liberty | 12 min | 872.9 s |
+| cells | 2 min | 4.1 s |
+| klvs | 2 min | 38.9 s |
+| hardening | 1 min | 4.5 s |
+| liberty | 12 min | 816.0 s |
 | truth | 1 min | 0.1 s |
-| tests | 2 min | 79.5 s |
-| signoff | 24 min | 683.3 s |
+| tests | 2 min | 92.4 s |
+| signoff | 24 min | 669.7 s |
