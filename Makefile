@@ -1,5 +1,6 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
+FLOW_HOME ?= /opt/orfs/flow
 export PDK_ROOT
 export OMP_NUM_THREADS = 1
 
@@ -17,7 +18,8 @@ VERILOG := $(CELLS:%=build/verilog/%.v)
 MODELS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v)
 DATASHEETS := $(CELLS:%=build/datasheets/%.md) $(CELLS:%=build/datasheets/%.png)
 
-.PHONY: all cells views klvs hardening extract liberty verilog characterisation datasheets truth check tests clean
+.PHONY: all cells views klvs hardening extract liberty verilog characterisation datasheets truth check tests clean \
+	block block-sim block-sta block-kit
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -93,6 +95,54 @@ hardening: cells
 # Table 1 of the alternative-logic paper through the committed Verilog views
 truth: views/verilog/rh_fa_1.v views/verilog/rh_xor2_1.v tests/truth/truth.tcl tests/truth/truth_tb.v
 	tclsh tests/truth/truth.tcl tests/fixtures/alternative_logic_table1.txt views/verilog/rh_fa_1.v views/verilog/rh_xor2_1.v
+
+# The block rh_acc8 (block/): its testbench on the RTL with the cells' Verilog
+# views, the flow from synthesis to the final GDS in build/block with its logs,
+# and OpenSTA on the routed block at tt and ss with the hand sum of its carry
+# chain. The flow reads the committed LEF and Liberty and the built GDS.
+KIT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+BLOCK_SRC := block/common.mk block/constraint.sdc
+BLOCK_FINAL := 6_final.odb 6_final.gds 6_final.v 6_final.sdc 6_final.spef
+
+block-sim:
+	tclsh block/sim.tcl block/rh_acc8.v block/rh_acc8_tb.v $(CELLS:%=views/verilog/%.v)
+
+# $(1): folder, $(2): configuration, $(3): design
+define block_flow
+	@test -f $(FLOW_HOME)/Makefile || { echo "block: no OpenROAD-flow-scripts in $(FLOW_HOME)"; exit 1; }
+	@rm -rf $(1) && mkdir -p $(1)
+	cd $(1) && TMPDIR=/tmp $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+		DESIGN_CONFIG=$(abspath $(2)) WORK_HOME=$(abspath $(1)) NUM_CORES=2 > flow.log 2>&1 \
+		|| { tail -20 $(abspath $(1))/flow.log; echo "block: the flow of $(3) failed; its log is $(1)/flow.log"; exit 1; }
+	cp $(BLOCK_FINAL:%=$(1)/results/ihp-sg13g2/$(3)/base/%) $(1)/
+	@grep -A25 '^Log  ' $(1)/flow.log | tail -21
+endef
+
+# $(1): folder, $(2): design, $(3): Liberty files besides the kit's
+define block_sta
+	@for corner in tt ss; do \
+		case $$corner in tt) kit=$(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib;; ss) kit=$(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib;; esac; \
+		extra=""; for lib in $(3); do case $$lib in *_$${corner}_*) extra="$$extra $$lib";; esac; done; \
+		STA_RESULTS=$(1) STA_DESIGN=$(2) STA_CORNER=$$corner STA_LIBS="$$kit$$extra" \
+		STA_OUT=$(1)/sta_$$corner.txt STA_CHAIN=$(1)/chain_$$corner.rpt \
+		sta -no_init -no_splash -exit block/sta.tcl || exit 1; \
+		tclsh block/handsum.tcl $(1)/sta_$$corner.txt $(1)/chain_$$corner.rpt $(1)/6_final.v $(1)/6_final.spef $$kit$$extra || exit 1; \
+	done
+endef
+
+block: build/block/6_final.gds block-sta
+
+build/block/6_final.gds: block/rh_acc8.v block/config.mk block/pre_floorplan.tcl $(BLOCK_SRC) \
+		$(LEF) views/lib/rh_tt_1p20V_25C.lib views/lib/rh_ss_1p08V_125C.lib $(GDS)
+	$(call block_flow,build/block,block/config.mk,rh_acc8)
+
+block-sta: build/block/6_final.gds
+	$(call block_sta,build/block,rh_acc8,views/lib/rh_tt_1p20V_25C.lib views/lib/rh_ss_1p08V_125C.lib)
+
+# the comparison, for doc/block.rst; not run in CI
+block-kit: block/rh_acc8_kit.v block/config_kit.mk $(BLOCK_SRC)
+	$(call block_flow,build/block_kit,block/config_kit.mk,rh_acc8_kit)
+	$(call block_sta,build/block_kit,rh_acc8_kit,)
 
 tests: cells characterisation
 	tclsh tests/all.tcl

@@ -34,6 +34,8 @@ namespace eval rh {
     variable landing_x 0.29
     variable landing_y 0.21
     variable via_size 0.20
+    # every Via1 painted, for the LEF's obstructions
+    variable via1_boxes {}
     variable via_enclosure 0.005
     variable via_endcap 0.045
     variable psd_overhang 0.07
@@ -60,8 +62,12 @@ proc rh::um {value} {
 }
 
 proc rh::paint_box {layer x1 y1 x2 y2} {
+    variable via1_boxes
     box [um $x1] [um $y1] [um $x2] [um $y2]
     paint $layer
+    if {$layer eq "via1"} {
+        lappend via1_boxes [list $x1 $y1 $x2 $y2]
+    }
 }
 
 # read the rules and derive the vertical stack from them
@@ -548,6 +554,40 @@ proc rh::finish {} {
     set lef [file join $build lef $cell.lef]
     lef write $lef -nomaster
     header_lef $lef
+    via1_obstructions $lef
+}
+
+# Magic's LEF leaves out the cut layers, so a router would place its own
+# Via1 closer than V1.b allows to a Via1 inside the cell; every Via1 goes
+# into the obstructions
+proc rh::via1_obstructions {path} {
+    variable cell
+    variable via1_boxes
+    if {[llength $via1_boxes] == 0} {
+        return
+    }
+    set lines [list "      LAYER Via1 ;"]
+    foreach box [lsort -unique $via1_boxes] {
+        lappend lines [format "        RECT %.3f %.3f %.3f %.3f ;" {*}$box]
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set last [string last "END $cell" $text]
+    if {$last < 0} {
+        error "$cell: the LEF has no END $cell"
+    }
+    set head [string range $text 0 [expr {$last - 1}]]
+    set tail [string range $text $last end]
+    if {[regexp -indices {\n  OBS\n.*\n  END\n$} $head found]} {
+        set end [expr {[string last "  END\n" $head]}]
+        set head "[string range $head 0 [expr {$end - 1}]][join $lines \n]\n  END\n"
+    } else {
+        append head "  OBS\n[join $lines \n]\n  END\n"
+    }
+    set channel [open $path w]
+    puts -nonewline $channel $head$tail
+    close $channel
 }
 
 # Magic's LEF carries no generator line, so one is put first

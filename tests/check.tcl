@@ -1,7 +1,8 @@
 # make check: builds the cells, runs the KLayout LVS gate, the hardening
-# deck, the characterisation, the truth table, the project's own tests and
-# signoff, prints each stage's time, both adders' upset table and the open
-# rows of signoff/pending, and ends with one line "N passed, N failed".
+# deck, the characterisation, the block's flow with its timing, the truth
+# table, the block's testbench, the project's own tests and signoff, prints
+# each stage's time, both adders' upset table and the open rows of
+# signoff/pending, and ends with one line "N passed, N failed".
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
@@ -13,7 +14,9 @@ set stages {
     klvs       2  {make klvs}
     hardening  1  {make hardening}
     liberty    12 {make characterisation}
+    block      8  {make block}
     truth      1  {make truth}
+    blocksim   1  {make block-sim}
     tests      2  {tclsh tests/all.tcl}
     signoff    24 {signoff run signoff/rh.toml}
 }
@@ -61,6 +64,7 @@ set tallies {
     klvs      {klvs: (\d+) passed, (\d+) failed}
     hardening {hardening: (\d+) passed, (\d+) failed}
     truth     {truth: \d+ rows, (\d+) passed, (\d+) failed}
+    blocksim  {sim: \d+ vectors, (\d+) passed, (\d+) failed}
     tests     {tests: (\d+) passed, (\d+) failed}
 }
 

@@ -44,7 +44,7 @@ The tie bands have exactly the kit's profile, because a band of any other height
 
 rh::ndiff and rh::pdiff return the lower and upper edge of the Activ they draw, and contact columns take their spans from those edges (rh::span gives the longest span that Cnt.c allows). A contact column that lies less than 0.07 um inside an Activ drawn before it stops the build with an error that names the cell and the place (design review DR21). Gates are straight GatPoly rectangles across both rows. Poly off Activ may carry a gate's signal sideways under a Metal1 strip. Where a cell cannot be wired in Metal1 and poly alone, short vertical Metal2 jumpers centred on the 0.48 um grid are used, and the LEF covers them with OBS. rh_xor2_1 has three of them.
 
-rh_fa_1 is too large for that. Its islands are joined by seven horizontal Metal2 tracks at y 0.58 to 3.10 um (0.42 um pitch, 0.21 um wide), which keep 0.26 um from the rails. Metal1 runs only vertically, in device columns and in pad columns between the islands. In a first-stage island the gates are straight, and each outer column carries one net in the NMOS row and another in the PMOS row, which reach a track below and a track above the column's gate pad. In a multiplexer island the gates are split into an NMOS and a PMOS piece, whose poly bars run under the columns to pads in the gaps, and SN and CON reach the output inverters as poly between those bars. The template's rh::track_via and rh::tracks draw each net's Metal2 from its first via on a track to its last and stop the build with an error when two nets overlap or come closer than Metal2's space on one track, when a run is below Metal2's minimum area, or when a via names a track that the template lacks. tests/template.test has a case just inside and just past each of these limits. rh_fa_1's pins lie where no cell Metal2 comes within the router's via, and Magic's LEF lists the Metal2 of a pin's net among that pin's port shapes.
+rh_fa_1 is too large for that. Its islands are joined by seven horizontal Metal2 tracks at y 0.58 to 3.10 um (0.42 um pitch, 0.21 um wide), which keep 0.26 um from the rails. Metal1 runs only vertically, in device columns and in pad columns between the islands. In a first-stage island the gates are straight, and each outer column carries one net in the NMOS row and another in the PMOS row, which reach a track below and a track above the column's gate pad. In a multiplexer island the gates are split into an NMOS and a PMOS piece, whose poly bars run under the columns to pads in the gaps, and SN and CON reach the output inverters as poly between those bars. The template's rh::track_via and rh::tracks draw each net's Metal2 from its first via on a track to its last and stop the build with an error when two nets overlap or come closer than Metal2's space on one track, when a run is below Metal2's minimum area, or when a via names a track that the template lacks. tests/template.test has a case just inside and just past each of these limits. rh_fa_1's pins lie where no cell Metal2 comes within the router's via, and Magic's LEF lists the Metal2 of a pin's net among that pin's port shapes. Magic's LEF leaves out the cut layers, so the template adds every Via1 it paints to the LEF's obstructions; without them the router of the first block placed its own Via1 0.03 to 0.13 um from the cells' Via1, against the 0.22 um of V1.b.
 
 rh_famirror_1 uses the same tracks. Its four islands break at CON and SN: the CO inverter shares its rail column with the B-A carry stack, the carry island holds CI with the parallel A and B, the first sum island holds CI, A and B in parallel and the CON gate, and the CI-A-B sum stack shares its rail column with the S inverter. The gates whose neighbour is a CON, SN or output column, and every CI gate, are led sideways in poly under that column to a pad in a gap or a margin. The other gates carry their pads on the gate, A at track 3 and B at track 2, and the PMOS contacts start at 2.20 um to keep the Metal1 space to the pads at track 3. CON runs on track 1, CI on track 4 and SN on track 5, and the internal nets of the parallel halves (NC1 and NS1, PC1 and PS1) join their two columns on tracks 0 and 6. The CON and SN diffusions lie 4.03 um apart at their nearest.
 
@@ -164,6 +164,18 @@ The upset bench runs it on the GDS of every rh cell and on the kit's GDS, and pr
 
 tests/spacing.test draws its layouts with Magic Tcl scripts in tests/cases/spacing/: two islands 0.50 um apart must give exactly 0.500 and a pair 0.505 um apart 0.505, two nets across a gate must be gate neighbours and never the least distance, the least of 0.55, 0.70 and 0.90 um must be found with the nearest drawn first and drawn last, and a missing GDS, a missing cell, a cell without labels, a text file and a GDS cut short must fail. One case compares the script with a hand calculation from the generator's coordinates: XN of rh_xor2_1 lies (8.025 + 0.065) - (7.26 + 0.15) = 0.680 um from BN's island, from the XN gate's right edge to the BN drain's Activ edge, and the script gives 0.680. tests/seu.test checks the bench's side of it: the least spacing over a node's kit cells in both orders, names in either case, and a garbled, non-numeric or empty reply, which must fail.
 
+## Block
+
+block/ holds rh_acc8, the first version of the architecture's block: an 8-bit accumulator for a checksum unit, in which the library's cells route beside kit cells. Every clock edge the register takes the data word (load high) or the sum of the accumulator, the data word and the carry flag, the deferred end-around carry of a ones'-complement checksum. block/rh_acc8.v instantiates the rh cells by name: eight rh_fa_1 in a ripple chain whose carry in is the carry flag, a duplicate chain of eight rh_famirror_1 on the same inputs, eight rh_xor2_1 comparing the two sums bit by bit, eight rh_mux2_1 choosing load or sum and an rh_inv_1 inverting load for the carry flag's clear. The registers, the OR of the compare bits into the error flag err and the AND of the carry flag come from the kit through Yosys. The register is not duplicated, so the compare catches an upset in either adder chain and not in a flip-flop.
+
+`make block-sim` runs block/rh_acc8_tb.v in Icarus Verilog on the RTL with the cells' Verilog views (specify delays on) through block/sim.tcl: zero, all ones, every carry chain length from 0 to 8 bits, the carry flag through all eight bits, load then add, and 200 words from a fixed seed, each checked against the testbench's own model, with err low throughout; then bit 3 of the duplicate sum is forced against the sum and err must rise. It prints a line a vector and a tally, and fails on any failed vector or a tally that does not match the lines.
+
+`make block` runs OpenROAD-flow-scripts on its ihp-sg13g2 platform from synthesis to the final GDS in build/block, with its logs there, and then OpenSTA on the routed block at tt and ss. block/config.mk gives the rh LEF, the rh Liberty in ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS (design review DR1) and the rh GDS; block/pre_floorplan.tcl connects every instance's VDD and VSS before it sets dont_touch on every rh instance (DR15); the die is 140 um square with the core's corner on the site grid, FILL_CELLS holds no decap, the clock is 10 ns (block/constraint.sdc) and the routing uses the platform's own tracks (DR11). signoff's routed check judges the final GDS in the kit's DRC and in LVS, and finds every row cell as now drawn. The fault power_after_dont_touch moves the power connection after dont_touch, and LVS of the routed block must then fail.
+
+block/sta.tcl reports the worst setup and hold slack, the carry chain (the carry flag register's clock pin to its D pin, through every carry) and the cell area of each library, from the routed netlist, the extracted parasitics and the kit's and the rh Liberty of the corner; it fails when a net that drives a load has no parasitics. block/handsum.tcl checks each report by hand: it looks up every arc of the chain in the Liberty tables at the slew of the arc before it and at the load of the pins it drives plus the net's capacitance in the extraction, and the sum must lie within 10% of OpenSTA's chain; it counts the netlist's instances times their Liberty areas, which must equal OpenSTA's areas within 0.1%. tests/block.test runs both on a hand-written case of one carry (its areas are the Liberty's), puts OpenSTA's chain just inside and just past 10% on either side, exchanges the two areas, picks the greater of two timing groups in both orders, and feeds them a missing extraction, a net without parasitics, a path without its input pins, a garbled line, a Liberty in picoseconds and a testbench without a tally.
+
+`make block-kit` builds block/rh_acc8_kit.v, the same RTL with the adders written as + and every gate from the kit, with the same floorplan, for the comparison in doc/block.rst; CI does not run it. Its duplicate adder is a second instance of its own module, kept by SYNTH_KEEP_MODULES, so that synthesis does not merge it into the first.
+
 ## Verification
 
 The sign-off is `signoff`, a command on this machine that the project needs and does not modify. `signoff run signoff/rh.toml` judges the cells' kit DRC, abutment with kit cells, LVS with netgen on Magic's extraction, the extracted netlists, LEF, originality against the kit, the function in ngspice against the Verilog and the Liberty, the Liberty in OpenSTA and Yosys, the Liberty's tables against fresh ngspice runs, and the rebuilt views. Only a last line of SIGNOFF PASS signs the library off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason. signoff/rh.limits.toml is locked from the specification and is never edited.
@@ -174,14 +186,14 @@ The swing bench (benches/swing/swing.sp), which signoff runs at tt and ss as ben
 
 `make truth` runs the committed Verilog views of rh_fa_1 and rh_xor2_1 (with their specify blocks) in Icarus Verilog through the eight rows of Table 1 of the alternative-logic paper (section 2). The table is copied by command into tests/fixtures/alternative_logic_table1.txt, whose note names the document, the section and the command. The runner checks S and CO of the adder and the table's XOR and XNOR columns against rh_xor2_1, prints each row's result and ends with a tally, and tests/truth.test feeds it a wrong row, a short table and a garbled one.
 
-signoff/pending lists every figure not yet met and every part of the design not yet built, and CI prints it. At present it holds the routed block, the specification row qcrit_ratio, a row on signoff's arcs check, the sizing of rh_fa_1, and the rows of the plan.
+signoff/pending lists every figure not yet met and every part of the design not yet built, and CI prints it. At present it holds the specification row qcrit_ratio_mux2, a row on signoff's arcs check, the sizing of rh_fa_1, and the rows of the plan, the full block among them.
 
 ## Use
 
-The tools are on this machine: Magic 8.3 with the kit's Magic technology, KLayout 0.30 with the kit's run_lvs.py, netgen (through signoff), ngspice 45, Icarus Verilog, Tcl 8.6 with tcltest, GNU Make and coreutils' timeout. PDK_ROOT defaults to /opt/pdk and PYTHON_EXE to /opt/eda/bin/python3.
+The tools are on this machine: Magic 8.3 with the kit's Magic technology, KLayout 0.30 with the kit's run_lvs.py, netgen (through signoff), ngspice 45, Icarus Verilog, OpenROAD-flow-scripts with its ihp-sg13g2 platform, OpenROAD, Yosys and OpenSTA (sta), Tcl 8.6 with tcltest, GNU Make and coreutils' timeout. PDK_ROOT defaults to /opt/pdk, PYTHON_EXE to /opt/eda/bin/python3 and FLOW_HOME to /opt/orfs/flow.
 
     make          # build every cell and view, refresh the committed views, and run the KLayout LVS and hardening gates
-    make check    # build, characterise, run the truth table, the tests and signoff run signoff/rh.toml
+    make check    # build, characterise, place and route the block, run the truth table, the block's testbench, the tests and signoff run signoff/rh.toml
 
 `make check` prints each stage's time and the open rows of signoff/pending, and ends with a line `N passed, N failed`. .ci/run installs what is missing, sets HOME and TMPDIR, and calls `make check`.
 
