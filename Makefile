@@ -141,6 +141,7 @@ block-sta: build/block/6_final.gds
 
 # the comparison, for doc/block.rst; not run in CI
 block-kit: block/rh_acc8_kit.v block/config_kit.mk $(BLOCK_SRC)
+	tclsh block/sim.tcl -rundir build/blocksim_kit -define RH_ACC8_KIT block/rh_acc8_kit.v block/rh_acc8_tb.v
 	$(call block_flow,build/block_kit,block/config_kit.mk,rh_acc8_kit)
 	$(call block_sta,build/block_kit,rh_acc8_kit,)
 

@@ -13,8 +13,16 @@ module rh_acc8_tb;
     wire [7:0] acc;
     wire       carry, err;
 
+    // RH_ACC8_KIT runs the kit-only comparison (make block-kit) instead
+`ifdef RH_ACC8_KIT
+    rh_acc8_kit dut (.clk(clk), .rst_n(rst_n), .load(load), .data(data),
+                     .acc(acc), .carry(carry), .err(err));
+`define DUP_BIT3 dut.sum_dup[3]
+`else
     rh_acc8 dut (.clk(clk), .rst_n(rst_n), .load(load), .data(data),
                  .acc(acc), .carry(carry), .err(err));
+`define DUP_BIT3 dut.bit_[3].fa_dup.S
+`endif
 
     // 10 ns clock; inputs change and results are read at the falling edge
     always #5 clk = ~clk;
@@ -59,9 +67,9 @@ module rh_acc8_tb;
         begin
             adder = ref_acc + d + ref_carry;
             if (adder[3])
-                force dut.bit_[3].fa_dup.S = 1'b0;
+                force `DUP_BIT3 = 1'b0;
             else
-                force dut.bit_[3].fa_dup.S = 1'b1;
+                force `DUP_BIT3 = 1'b1;
             step("forced dup bit 3", l, d, 1);
         end
     endtask
@@ -102,7 +110,7 @@ module rh_acc8_tb;
         // that the next edge takes (with load high the adders still add)
         forced(0, 8'h11);
         forced(1, 8'h22);
-        release dut.bit_[3].fa_dup.S;
+        release `DUP_BIT3;
         step("released", 0, 8'h33, 0);
 
         $display("sim: %0d vectors, %0d passed, %0d failed", vectors, passed, failed);

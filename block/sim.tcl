@@ -3,7 +3,7 @@
 # line, and exits 0 only when the testbench's tally shows every vector
 # passed and as many vectors as it names.
 #
-#   tclsh block/sim.tcl [-rundir DIR] [-seed N] RTL TESTBENCH MODEL ...
+#   tclsh block/sim.tcl [-rundir DIR] [-seed N] [-define NAME] RTL TESTBENCH [MODEL ...]
 
 proc sim_fail {message} {
     puts "sim: $message"
@@ -12,6 +12,7 @@ proc sim_fail {message} {
 
 set rundir build/blocksim
 set seed 1
+set defines [list]
 while {[string match -* [lindex $argv 0]]} {
     set argv [lassign $argv option value]
     switch -- $option {
@@ -22,11 +23,17 @@ while {[string match -* [lindex $argv 0]]} {
             }
             set seed $value
         }
+        -define {
+            if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $value]} {
+                sim_fail "-define takes a macro name, not '$value'"
+            }
+            lappend defines -D$value
+        }
         default { sim_fail "unknown option $option" }
     }
 }
-if {[llength $argv] < 3} {
-    puts stderr "usage: tclsh block/sim.tcl \[-rundir DIR\] \[-seed N\] RTL TESTBENCH MODEL ..."
+if {[llength $argv] < 2} {
+    puts stderr "usage: tclsh block/sim.tcl \[-rundir DIR\] \[-seed N\] \[-define NAME\] RTL TESTBENCH \[MODEL ...\]"
     exit 2
 }
 foreach path $argv {
@@ -43,7 +50,7 @@ foreach tool {iverilog vvp} {
 file mkdir $rundir
 set program [file join $rundir rh_acc8_tb.vvp]
 file delete $program
-if {[catch {exec iverilog -g2012 -gspecify -o $program {*}$argv 2>@1} message]} {
+if {[catch {exec iverilog -g2012 -gspecify {*}$defines -o $program {*}$argv 2>@1} message]} {
     sim_fail "iverilog: $message"
 }
 if {[catch {exec vvp -n $program +seed=$seed} output]} {

@@ -57,6 +57,17 @@ tcltest::test sim.pass {every vector of the testbench passes on the cells' views
         [regexp {vector \d+ forced dup bit 3: .* err=1 ok} $output]
 } -result {0 1 1 1}
 
+tcltest::test sim.kit {every vector passes on the kit-only RTL, its duplicate sum forced by name} -body {
+    lassign [sim kit -define RH_ACC8_KIT block/rh_acc8_kit.v block/rh_acc8_tb.v] code output
+    list $code [regexp {sim: every one of (\d+) vectors passed} $output] \
+        [regexp {vector \d+ forced dup bit 3: .* err=1 ok} $output]
+} -result {0 1 1}
+
+tcltest::test sim.bad_define {a macro name with a space fails} -body {
+    lassign [sim baddefine -define {A B} block/rh_acc8.v block/rh_acc8_tb.v {*}$models] code output
+    list $code [regexp {takes a macro name} $output]
+} -result {1 1}
+
 tcltest::test sim.broken_model {a duplicate adder whose sum leaves out the carry fails} -body {
     set broken [file join $run_root rh_famirror_1.v]
     write_text $broken [string map {"assign S = A ^ B ^ CI;" "assign S = A ^ B;"} [read_text views/verilog/rh_famirror_1.v]]

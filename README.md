@@ -174,7 +174,7 @@ block/ holds rh_acc8, the first version of the architecture's block: an 8-bit ac
 
 block/sta.tcl reports the worst setup and hold slack, the carry chain (the carry flag register's clock pin to its D pin, through every carry) and the cell area of each library, from the routed netlist, the extracted parasitics and the kit's and the rh Liberty of the corner; it fails when a net that drives a load has no parasitics. block/handsum.tcl checks each report by hand: it looks up every arc of the chain in the Liberty tables at the slew of the arc before it and at the load of the pins it drives plus the net's capacitance in the extraction, and the sum must lie within 10% of OpenSTA's chain; it counts the netlist's instances times their Liberty areas, which must equal OpenSTA's areas within 0.1%. tests/block.test runs both on a hand-written case of one carry (its areas are the Liberty's), puts OpenSTA's chain just inside and just past 10% on either side, exchanges the two areas, picks the greater of two timing groups in both orders, and feeds them a missing extraction, a net without parasitics, a path without its input pins, a garbled line, a Liberty in picoseconds and a testbench without a tally.
 
-`make block-kit` builds block/rh_acc8_kit.v, the same RTL with the adders written as + and every gate from the kit, with the same floorplan, for the comparison in doc/block.rst; CI does not run it. Its duplicate adder is a second instance of its own module, kept by SYNTH_KEEP_MODULES, so that synthesis does not merge it into the first.
+`make block-kit` runs the same testbench on block/rh_acc8_kit.v, the same RTL with the adders written as + and every gate from the kit, and then builds and times it with the same floorplan, for the comparison in doc/block.rst; CI does not run it. Its duplicate adder is a second instance of its own module, kept by SYNTH_KEEP_MODULES, so that synthesis does not merge it into the first.
 
 ## Verification
 
