@@ -31,7 +31,11 @@ column says whether the covering test or run exists in the repository today.
      - The rh Liberty goes into ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS,
        and PRE_FLOORPLAN_TCL sets dont_touch on every rh instance.
      - the first block run, with signoff's routed check finding every rh cell
-     - not yet built (the block)
+     - exists. block/config.mk puts the rh Liberty into ADDITIONAL_TYP_LIBS
+       and ADDITIONAL_SLOW_LIBS, and block/pre_floorplan.tcl sets dont_touch
+       on the 33 rh instances of rh_acc8. In the CI run of 8d64579 Yosys
+       linked every rh cell, the routed netlist kept all 33, and signoff's
+       routed check found every row cell as now drawn (doc/block.rst).
    * - DR2
      - Taken as the distance from a net's Activ to any other net's Activ, the
        spacing is 0.13 um (one gate length) for nearly every node of both
@@ -124,8 +128,9 @@ column says whether the covering test or run exists in the repository today.
        characterisation on the committed views.
      - a CI run under taskset -c 0,1, with every stage's time printed
      - make check prints every stage's time, and doc/ci_budget.rst gives the
-       times of the CI run of 253dc35 on two cores, the upset bench's among
-       them. The block flow is not built or measured.
+       times of the CI run of 8d64579 on two cores, the upset bench's and the
+       block flow's among them (263.8 s for the block stage). The block
+       stage reads the committed views and runs after characterisation.
    * - DR9
      - The hand check of 6.0 fC on a 10 fF node cannot hold while the node
        also carries the bench's load inverter (2.87 fF), which gives 7.7 fC.
@@ -159,7 +164,13 @@ column says whether the covering test or run exists in the repository today.
        core origin lies on the 0.48 um grid.
      - the first block's routing with no router violation
      - The template refuses a pin off the 0.48 um grid (tests/template.test).
-       The block is not yet built.
+       As the architecture now has it after DR15, rh_acc8 keeps the
+       platform's own tracks: in the CI run of 8d64579 the detailed router
+       found an access point for every pin and ended with no violation, and
+       the core's corner lies on the 0.48 um grid. Its first run left 8 V1.b
+       errors beside the cells' own Via1, which Magic's LEF left out; the
+       template now lists every Via1 among the LEF's obstructions
+       (doc/block.rst).
    * - DR12
      - Beside the tap strip of sg13g2_fill_1, the 0.36 um tie bands of the
        first plan leave a 0.16 um Activ notch (Act.b asks 0.21 um) and a
@@ -234,7 +245,12 @@ column says whether the covering test or run exists in the repository today.
      - PRE_FLOORPLAN_TCL connects power (global_connect) before it sets
        dont_touch.
      - signoff's routed check (LVS of the routed block)
-     - not yet built (the block)
+     - exists. block/pre_floorplan.tcl runs global_connect before it sets
+       dont_touch, and in the CI run of 8d64579 LVS of the routed block
+       matched 1240 devices. signoff's faults check plants
+       power_after_dont_touch, which connects power after dont_touch; the
+       flow then skips the 33 rh instances (ODB-0383), and LVS of the routed
+       block fails with their rails unmatched.
    * - DR16
      - With a straight-ramp input of 0.0966 ns and a 0.0234 pF load,
        sg13g2_inv_1 reads 9% to 14% fast against its tables at tt (cell_fall
@@ -283,10 +299,11 @@ column says whether the covering test or run exists in the repository today.
        of the step, as a test shows (DR23 replaces this rule).
      - the characteriser's step test and the stage time on two cores
      - The Liberty stage has 12 minutes and the step test exists
-       (char.step). In the CI run of 253dc35 the five cells took 816.0 s,
+       (char.step). In the CI run of 8d64579 the five cells took 820.5 s,
        about 0.46 s a transient, over the budget, and at that rate the
        library of the plan would take about 32 minutes a corner
-       (doc/ci_budget.rst). Both stay open in plan:budget:ci.
+       (doc/ci_budget.rst). Both stay open in plan:budget:ci. The block
+       stage after it took 263.8 s of its 8 minutes.
    * - DR19
      - The narrowed-band fault as first planned (a band 0.20 um high over one
        site) leaves its pSD 0.26 um wide, and the kit's DRC reports pSD.a

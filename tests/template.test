@@ -67,6 +67,58 @@ tcltest::test template.nwell_profile {the NWell has the profile of the kit's sg1
     expr {$drawn eq $kit_profile ? "equal" : "tc_cell $drawn against sg13g2_fill_1 $kit_profile"}
 } -result equal
 
+# Every Via1 cut of a cell's layout stands among its LEF's obstructions, so
+# that the router keeps V1.b from it (the first block's routing). The LEF
+# lists the box that the template paints, and Magic writes the cut inside it
+# (0.19 um in a 0.20 um box), so each cut must lie in a listed box of the
+# same centre, one box a cut.
+proc lef_via1 {path} {
+    set boxes [list]
+    set layer ""
+    set channel [open $path r]
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^\s*LAYER (\S+) ;} $line -> layer]} {
+            continue
+        }
+        if {[regexp {^\s*(PIN|OBS|END)\M} $line]} {
+            set layer ""
+        }
+        if {$layer eq "Via1" && [regexp {^\s*RECT (\S+) (\S+) (\S+) (\S+) ;} $line -> x1 y1 x2 y2]} {
+            lappend boxes [format "%.3f %.3f %.3f %.3f" $x1 $y1 $x2 $y2]
+        }
+    }
+    close $channel
+    return [lsort $boxes]
+}
+
+foreach cell [lsort [glob -nocomplain -tails -directory cells rh_*]] {
+    tcltest::test template.via1_obstructions_$cell "every Via1 of $cell is a Via1 obstruction of its LEF" -body {
+        set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
+        set drawn [split [string trim [exec $python tests/cases/template/via1_shapes.py build/gds/$cell.gds $cell]] \n]
+        set listed [lef_via1 views/lef/$cell.lef]
+        set unmatched [list]
+        foreach cut $drawn {
+            lassign $cut x1 y1 x2 y2
+            set found 0
+            foreach box $listed {
+                lassign $box bx1 by1 bx2 by2
+                if {$bx1 <= $x1 && $by1 <= $y1 && $bx2 >= $x2 && $by2 >= $y2
+                    && abs(($bx1 + $bx2) - ($x1 + $x2)) < 0.002 && abs(($by1 + $by2) - ($y1 + $y2)) < 0.002} {
+                    incr found
+                }
+            }
+            if {$found != 1} {
+                lappend unmatched $cut
+            }
+        }
+        if {[llength $unmatched] == 0 && [llength $drawn] == [llength $listed]} {
+            list covered [llength $drawn]
+        } else {
+            list cuts [llength $drawn] boxes [llength $listed] unmatched $unmatched
+        }
+    } -match regexp -result {^covered \d+$}
+}
+
 tcltest::test template.off_grid {a pin 0.005 um off the grid fails} -body {
     draw off_grid
 } -result "exit 1 case off_grid: tc_cell: pin A at x 0.485 is off the 0.48 um grid"

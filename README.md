@@ -44,7 +44,7 @@ The tie bands have exactly the kit's profile, because a band of any other height
 
 rh::ndiff and rh::pdiff return the lower and upper edge of the Activ they draw, and contact columns take their spans from those edges (rh::span gives the longest span that Cnt.c allows). A contact column that lies less than 0.07 um inside an Activ drawn before it stops the build with an error that names the cell and the place (design review DR21). Gates are straight GatPoly rectangles across both rows. Poly off Activ may carry a gate's signal sideways under a Metal1 strip. Where a cell cannot be wired in Metal1 and poly alone, short vertical Metal2 jumpers centred on the 0.48 um grid are used, and the LEF covers them with OBS. rh_xor2_1 has three of them.
 
-rh_fa_1 is too large for that. Its islands are joined by seven horizontal Metal2 tracks at y 0.58 to 3.10 um (0.42 um pitch, 0.21 um wide), which keep 0.26 um from the rails. Metal1 runs only vertically, in device columns and in pad columns between the islands. In a first-stage island the gates are straight, and each outer column carries one net in the NMOS row and another in the PMOS row, which reach a track below and a track above the column's gate pad. In a multiplexer island the gates are split into an NMOS and a PMOS piece, whose poly bars run under the columns to pads in the gaps, and SN and CON reach the output inverters as poly between those bars. The template's rh::track_via and rh::tracks draw each net's Metal2 from its first via on a track to its last and stop the build with an error when two nets overlap or come closer than Metal2's space on one track, when a run is below Metal2's minimum area, or when a via names a track that the template lacks. tests/template.test has a case just inside and just past each of these limits. rh_fa_1's pins lie where no cell Metal2 comes within the router's via, and Magic's LEF lists the Metal2 of a pin's net among that pin's port shapes. Magic's LEF leaves out the cut layers, so the template adds every Via1 it paints to the LEF's obstructions; without them the router of the first block placed its own Via1 0.03 to 0.13 um from the cells' Via1, against the 0.22 um of V1.b.
+rh_fa_1 is too large for that. Its islands are joined by seven horizontal Metal2 tracks at y 0.58 to 3.10 um (0.42 um pitch, 0.21 um wide), which keep 0.26 um from the rails. Metal1 runs only vertically, in device columns and in pad columns between the islands. In a first-stage island the gates are straight, and each outer column carries one net in the NMOS row and another in the PMOS row, which reach a track below and a track above the column's gate pad. In a multiplexer island the gates are split into an NMOS and a PMOS piece, whose poly bars run under the columns to pads in the gaps, and SN and CON reach the output inverters as poly between those bars. The template's rh::track_via and rh::tracks draw each net's Metal2 from its first via on a track to its last and stop the build with an error when two nets overlap or come closer than Metal2's space on one track, when a run is below Metal2's minimum area, or when a via names a track that the template lacks. tests/template.test has a case just inside and just past each of these limits. rh_fa_1's pins lie where no cell Metal2 comes within the router's via, and Magic's LEF lists the Metal2 of a pin's net among that pin's port shapes. Magic's LEF leaves out the cut layers, so the template adds every Via1 box it paints to the LEF's obstructions, and tests/template.test checks that each Via1 cut of every cell's GDS lies in one such box of its own; without them the router of the first block placed its own Via1 0.03 to 0.13 um from the cells' Via1, against the 0.22 um of V1.b.
 
 rh_famirror_1 uses the same tracks. Its four islands break at CON and SN: the CO inverter shares its rail column with the B-A carry stack, the carry island holds CI with the parallel A and B, the first sum island holds CI, A and B in parallel and the CON gate, and the CI-A-B sum stack shares its rail column with the S inverter. The gates whose neighbour is a CON, SN or output column, and every CI gate, are led sideways in poly under that column to a pad in a gap or a margin. The other gates carry their pads on the gate, A at track 3 and B at track 2, and the PMOS contacts start at 2.20 um to keep the Metal1 space to the pads at track 3. CON runs on track 1, CI on track 4 and SN on track 5, and the internal nets of the parallel halves (NC1 and NS1, PC1 and PS1) join their two columns on tracks 0 and 6. The CON and SN diffusions lie 4.03 um apart at their nearest.
 
@@ -197,14 +197,16 @@ The tools are on this machine: Magic 8.3 with the kit's Magic technology, KLayou
 
 `make check` prints each stage's time and the open rows of signoff/pending, and ends with a line `N passed, N failed`. .ci/run installs what is missing, sets HOME and TMPDIR, and calls `make check`.
 
-The times below are from .ci/run in a fresh clone of commit 253dc35, run under taskset -c 0,1 on 2026-12-21 with an empty HOME (1,626 s in all), with all five cells built and the upset bench in signoff. doc/ci_budget.rst gives the characterisation's transients and the bench's CPU time. The Liberty stage is over its budget and stands in signoff/pending.
+The times below are from .ci/run in a fresh clone of commit 8d64579, run under taskset -c 0,1 on 2026-12-21 with an empty HOME (2,183 s in all), with all five cells built, the block placed and routed, and the upset bench and four faults in signoff. doc/ci_budget.rst gives the characterisation's transients, the bench's CPU time and the flow's steps. The Liberty stage is over its budget and stands in signoff/pending.
 
 | stage | budget on 2 cores | time |
 |---|---|---|
 | cells | 2 min | 4.1 s |
-| klvs | 2 min | 38.9 s |
-| hardening | 1 min | 4.5 s |
-| liberty | 12 min | 816.0 s |
+| klvs | 2 min | 38.8 s |
+| hardening | 1 min | 3.6 s |
+| liberty | 12 min | 820.5 s |
+| block | 8 min | 263.8 s |
 | truth | 1 min | 0.1 s |
-| tests | 2 min | 92.4 s |
-| signoff | 24 min | 669.7 s |
+| blocksim | 1 min | 0.2 s |
+| tests | 2 min | 100.5 s |
+| signoff | 24 min | 951.0 s |
