@@ -128,8 +128,10 @@ the flow extracts (OpenRCX, 6_final.spef) and the kit's and the rh Liberty of
 the corner (tt: 1.20 V, 25 C; ss: 1.08 V, 125 C). The chain is the path
 from the carry flag register's clock pin to its own D pin, which passes
 every carry of the adder, counted from the clock's arrival at that pin.
-The area is the sum of the Liberty areas of the netlist's cells, without
-the fill cells. The rh_acc8 figures come from ``make block`` in the CI run
+The platform gives OpenRCX one set of rules, so the ss figures use the same
+typical wires as the tt ones; only the cells' Liberty changes. The area is
+the sum of the Liberty areas of the netlist's cells, without the fill
+cells. The rh_acc8 figures come from ``make block`` in the CI run
 of 8d64579; the kit-only figures come from ``make block-kit`` at commit
 461d773 on 2026-12-21, which CI does not run (the RTL and the flow's
 configuration are the same in both commits; 461d773 adds the testbench's
