@@ -9,8 +9,13 @@ come from a second reading of the plan. DR15 was found by a routing probe of
 the first cells beside kit cells, and DR16 by a side-by-side probe of the
 kit's cells against the kit's own Liberty. DR17 to DR21 come from a review of
 the revised plan, DR22 from a schematic probe of the adder against a mirror
-adder, and DR23 to DR27 from a review of the fixes DR17 to DR22. The status
-column says whether the covering test or run exists in the repository today.
+adder, and DR23 to DR27 from a review of the fixes DR17 to DR22. DR28 to DR34
+come from a fresh clone's CI run and three independent probes (a second
+characterisation of the Liberty, a routing probe and an upset probe), and one
+reviewer of those changes gave DR35 to DR39. DR40 comes from a schematic study
+of carry chains, and one reviewer of it gave the corrections written into DR40
+and DR41. The status column says whether the covering test or run exists in
+the repository today.
 
 .. list-table::
    :header-rows: 1
@@ -451,3 +456,246 @@ column says whether the covering test or run exists in the repository today.
        (NMOS 0.65 um, PMOS 1.24 um), and in the CI run of 253dc35
        seu.qcrit_ratio_xor2 reads 1.0132 at tt and 1.1111 at ss, its least
        charge now on XNB. The row left signoff/pending.
+   * - DR28
+     - Timing the characteriser on the extracted netlist of rh_fa_1 at tt gave
+       0.51 s a transient, where the plan assumed 0.15 s. About 0.2 s of it is
+       the reset after each alterparam, which expands the kit's model library
+       again. In the two-core CI run of 8d64579 the mean was 0.46 s (1,715
+       transients a corner), and 0.34 s in the eight-core run of ce25435. The
+       13-cell library would therefore take about 32 minutes a corner against
+       12, and the specification's one session a corner leaves no core to
+       spread it over.
+     - high
+     - The grid is walked with alter alone. Every input is a B source whose
+       pwl() reads (time - t1)/slew from DC control sources, and loads and
+       levels are altered in place. The same 24 transients then took 0.36 s
+       each, with delays equal within 0.05%. The 12-minute budget stands, and
+       its pending row stays until a measured run meets it.
+     - a side-by-side run of both walks in one session with every figure equal
+       within 0.1%, the step test, and the Liberty stage time on two cores
+     - not built. The characteriser (char/characterise.tcl) still walks the
+       grid with alterparam and reset, and the walk with alter alone is step 9
+       of the order of work. The budget row plan:budget:ci stays in
+       signoff/pending.
+   * - DR29
+     - A routing probe outside the project placed a 32-bit ripple accumulator
+       of rh_fa_1 at 48% to 67% core utilisation. After the detailed router's
+       iterations had stalled for minutes, 9 to 14 Metal2 spacing violations
+       and one short remained at the S and CO pins of rh_fa_1, where the
+       router's Metal2 came 0.17 um from the cell's horizontal Metal2 tracks
+       (M2.b asks 0.21 um). The same RTL built from kit cells routed with no
+       violation. The platform routes Metal2 vertically, and the seven
+       horizontal tracks of rh_fa_1 close every Metal2 track over its 21.6 um.
+       The first block routed cleanly only at about 20% utilisation.
+     - high
+     - Cells are wired in Metal1 and GatPoly as the kit's are, with short
+       vertical Metal2 jumpers only where Metal1 cannot reach, and the Via1 of
+       every pin lands clear of cell Metal2. The CI block is placed at 60%
+       core utilisation or more, and a 32-bit stress block at 65% (make
+       block-stress) must route with no violation.
+     - the CI block's routed check at 60% or more, and the stress block's
+       router and DRC results in the block's documentation
+     - not built for the adders. rh_fa_1 and rh_famirror_1 still join their
+       islands with horizontal Metal2 tracks, and the CI block rh_acc8 sits at
+       about 20% core utilisation. The re-wiring, the 60% CI block and the
+       stress block (make block-stress) are step 8 of the order of work.
+       rh_mux2_1 uses no Metal2 at all, and rh_xor2_1 has three short vertical
+       Metal2 jumpers.
+   * - DR30
+     - An independent check of the Liberty found that pin A of rh_fa_1
+       measures 29.0 fF at tt, nine times pin B and more than the 22.5 fF of
+       sg13g2_inv_8, because A drives the gates of all eight first-stage
+       branches. A kit flip-flop of drive 1 driving A sees the load of about
+       ten gates.
+     - medium
+     - A enters through an inverter pair (AN, AI), and AI and AN select the
+       first stage. CI keeps its direct path, because the carry path has no
+       stage to spare.
+     - the Liberty's pin capacitance of A, at most that of a kit gate of drive
+       1 (5 fF)
+     - not built. Pin A of rh_fa_1 still drives the first stage directly, and
+       the inverter pair is step 8 of the order of work.
+   * - DR31
+     - The plan sized rh_fa_1 for equal rise and fall at a fanout of four.
+       From CI the falling edges stay 13% to 15% slower, and a multiplexer
+       PMOS at the full height brings CI to CO closer (201.5 against 218.3 ps)
+       only by slowing both edges (from 178.5 and 205.8 ps). The rule thus
+       asks for a slower cell.
+     - low
+     - Sizes are chosen for the least delay of the slower edge of each arc. In
+       a ripple chain every carry moves one way, so the slower edge sets the
+       chain.
+     - the sizing bench's report of the slower edge for each candidate
+     - not built. The pending row plan:sizing:rh_fa_1 stands until the sizing
+       bench reports the slower edge of every arc, which is step 8 of the
+       order of work.
+   * - DR32
+     - An independent check of the Liberty against a converged run (reltol
+       1e-5 at a quarter of the step) found delays and slews within 0.3% and
+       leakage equal, but not the internal energy at the fastest input slew.
+       The B to S arc of rh_famirror_1 at ss and 0.18 pF is 31% low, and the
+       tables of rh_inv_1 jump by 15% to 18% between neighbouring points, with
+       a third of its fall_power entries negative. Leakage counts the gate
+       leakage of inputs held high (up to 46% of a state's leakage at tt),
+       which the Liberty does not say.
+     - medium
+     - Every internal energy entry lies within 5% or 0.2 fJ of a run at a
+       quarter of the step and reltol=1e-6, as a test at the fastest slew
+       shows, and the Liberty states what its leakage holds.
+     - the characteriser's energy convergence test
+     - not built. The converged internal energy is step 9 of the order of
+       work.
+   * - DR33
+     - The routing probe also found that the kit's Liberty limits a net to a
+       fanout of 8 and that the resizer cannot put a buffer in front of a
+       dont_touch pin. A select net of 32 rh_mux2_1 therefore stopped the flow
+       in global placement (RSZ-3006), and any user net with more than 8 rh
+       loads stops it.
+     - high
+     - rh cells carry cell_footprint values of their own, so that the flow's
+       MATCH_CELL_FOOTPRINT keeps the resizer from swapping them for kit
+       cells, and dont_touch is kept only where a cell would otherwise be
+       removed. The stress block holds a net with more rh loads than the
+       limit.
+     - the stress block's flow, which must finish with every rh instance found
+       by signoff's routed check
+     - not built. rh instances still carry dont_touch from
+       block/pre_floorplan.tcl, and no rh cell has a cell_footprint yet. Both
+       change in step 8 of the order of work.
+   * - DR34
+     - An independent upset probe agreed with every figure of the project's
+       bench within 1%. Node XB of rh_mux2_1 is held through a 0.60/0.67 um
+       input inverter and a transmission gate in series, and takes 0.77x the
+       charge of the kit multiplexer's inner node at tt (0.79x at ss). That
+       node is held through two fully driven devices from a rail (86 against
+       60 uA of restoring current at the output inverter's trip point).
+     - high
+     - A0N, A1N and the PMOS of the transmission gates take the full heights.
+       On the schematic this gives 1.12x at tt and 1.07x at ss with the same
+       12 devices, and the slowest arc at a fanout of four falls from 143 to
+       116 ps.
+     - qcrit_ratio_mux2 at tt and ss
+     - met. A0N, A1N and both transmission gates take the full heights, and
+       the SN inverter is 0.50 um and 0.60 um wide, which keeps pin S under
+       5 fF (4.72 fF at tt). On the extracted cell, in a run of the upset
+       bench on 2026-12-21 before the commit, the least charge is 17.344 to
+       17.500 fC at tt (XB) and 12.500 to 12.656 fC at ss (X), and
+       qcrit_ratio_mux2 reads 1.1100 and 1.0526. The row left
+       signoff/pending.
+   * - DR35
+     - The review of the changes DR28 to DR34 found that the platform already
+       sets MATCH_CELL_FOOTPRINT=1, and that a cell without a cell_footprint
+       matches every other cell without one, so rh_fa_1 and rh_famirror_1 are
+       listed as equivalent. In a probe of 8 rh_fa_1 and 8 rh_famirror_1
+       ripple bits without dont_touch, repair_timing at a 1.2 ns clock
+       reported "Resized 8 instances: 8 up" and left 16 rh_famirror_1.
+       signoff's routed check would not notice, since both cells stay in the
+       block.
+     - high
+     - Every rh cell has a footprint of its own, shared with no kit cell and
+       no other rh cell, and DONT_USE_CELLS holds rh_*. The block stage counts
+       each rh cell after synthesis and after routing and fails on a
+       difference, and a static OpenROAD check fails when an rh cell has an
+       equivalent other than itself.
+     - the census in make block, and the static footprint check and its fault
+     - not built. The footprints, the census and the static footprint check
+       are step 8 of the order of work.
+   * - DR36
+     - The same review found that RSZ-3006 fires when one load of a net over
+       the fanout limit is dont_touch, not only when all are. A buffer
+       standing for rh_buf_2 as one of 17 loads, with dont_touch on its
+       instance, stopped the flow.
+     - high
+     - rh_buf_2 keeps dont_touch on its output net instead of its instance. In
+       the same probe buffer removal then kept it, and repair_design buffered
+       the 17-load net. Nets that rh_buf_2 drives stay within 8 loads. From
+       step 10 of the order of work the stress block holds a net of more than
+       8 loads with an rh_buf_2 among them.
+     - the stress block's flow and census
+     - not built. rh_buf_2 does not exist yet and comes in step 10 of the
+       order of work.
+   * - DR37
+     - The same review found that the fault power_after_dont_touch fails only
+       because rh instances carry dont_touch. Once none does, the flow's own
+       global_connect wires every rail, the patched flow passes, and signoff's
+       faults check would fail CI.
+     - medium
+     - The fault is retired in step 8 of the order of work with that reason. A
+       fault that gives rh_famirror_1 the footprint of rh_fa_1 takes its place
+       and must fail the static footprint check.
+     - the footprint fault in signoff's faults check
+     - not built. power_after_dont_touch is still a [[fault]] entry in
+       signoff/rh.toml, and it is retired in step 8 of the order of work.
+   * - DR38
+     - The same review found that extract_fa writes a half adder as a $fa with
+       one input tied to 0. Bit 0 of a 32-bit accumulator with no carry in
+       gives 31 $fa, one of them with C = 1'b0. A map that sends it to rh_ha_1
+       before rh_ha_1 exists leaves an undefined cell and stops the flow at
+       link.
+     - medium
+     - The constant-input case falls back to the flow's own mapping until
+       rh_ha_1 exists, and maps to it from step 11 of the order of work. The
+       maps' tests hold a constant-input case, and the kit-only build never
+       takes the maps.
+     - the maps' tests and the stress block
+     - not built. The Yosys maps in views/yosys do not exist yet (step 8 of
+       the order of work), and rh_ha_1 is step 11.
+   * - DR39
+     - The same review found that with the reset gone a transient costs about
+       0.32 s (0.46 s scaled by 0.36/0.51), so the 4,300 transients of the
+       13-cell library take about 23 minutes a corner, and the plan's table
+       summed to 62 minutes against 60. The specification's one session a
+       corner, every side state at every point and the step test leave no
+       lever inside the stage, and a looser Newton tolerance with the same
+       truncation tolerance left the iterations within 4%.
+     - medium
+     - The budget table is rebuilt from the two-core run of 8d64579 as
+       follows: cells 1, KLayout LVS and hardening 2, Liberty 24, block 5,
+       truth and testbench 1, tests 3 and signoff 22 minutes, 58 in all. Every
+       watchdog is set at twice its budget. The Liberty stage is measured on
+       the full grid before step 10 of the order of work, and a projection
+       past 58 minutes changes the plan before more cells are added.
+     - the two-core CI run and the full-grid measurement in the CI budget
+     - not built. tests/check.tcl still holds the earlier stage budgets
+       (liberty 12, block 8, tests 2 and signoff 24 minutes, each watchdog at
+       twice its budget). The table of DR39 and the full-grid measurement are
+       step 9 of the order of work.
+   * - DR40
+     - A schematic study of 8-bit carry chains (1 fF on every net, tt and ss)
+       built rh_facon_1 and rh_facin_1 as planned, each a carry multiplexer
+       into an output inverter with the polarity alternating. The chain was
+       24% slower than 8 rh_fa_1 (1,520 against 1,227 ps at tt, 2,450 against
+       1,975 ps at ss) with the same least charge. A multiplexer whose output
+       follows its select first switches an NMOS up or a PMOS down, which
+       stops a threshold short of the rail, and then waits for its select
+       inverter. Every rh output already restores its level, so the triplet
+       gains nothing by restoring the chain.
+     - high
+     - rh_facon_1 forms CON with an AOI21 on G, P and CI, and rh_facin_1 forms
+       CO with an OAI21 on GN, PN and CIN, with every series device in two
+       fingers. Both take the input stage of rh_fa_1 with pin A through AN and
+       AI, and their sums keep the DPL multiplexer. The same chain was 31%
+       faster at tt (849 ps) and 32% faster at ss (1,350 ps), with 1.44x the
+       least charge on the carry path over every A and B state of two middle
+       bits, at the plan's device count. A review of this change found that
+       the study's netlists lacked the AN and AI pair (pin A 11.0 and 18.2 fF
+       on the schematics) and had single series devices in place of two
+       fingers. Both are now in the plan, and the review found that the named
+       fault that swaps A and CIN still fails the logic check on CO.
+     - a chain bench of the extracted cells against 8 rh_fa_1, the full
+       block's carry chain, and the upset bench's rows for both cells
+     - not built. rh_facon_1 and rh_facin_1 are step 12 of the order of work
+       and stand in signoff/pending as plan rows.
+   * - DR41
+     - The review of DR40 also found that each variant is an adder of the size
+       of rh_fa_1 in the upset bench (13 and 14 nets over 8 vectors), about 5
+       CPU-minutes a corner each before the early stop. The bench therefore
+       grows from about 18 to 28 CPU-minutes a corner (about 22 with the early
+       stop) against 14, and the signoff stage to about 26 minutes against 22.
+     - medium
+     - Before the adder variants join the bench, both are measured in it at ss
+       on two cores, and the budget table is rebuilt through the design
+       review. If the projection passes 58 minutes, the plan changes then, and
+       the bench's window and step are cut before any cell, node or state.
+     - the bench's CPU time in the CI budget at each added cell
+     - not built. The measurement is step 12 of the order of work.
