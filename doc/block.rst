@@ -53,7 +53,7 @@ the falling edge against the testbench's own model, with err low
 throughout. Then bit 3 of the duplicate sum is held at the opposite of the
 adder's sum for two edges, once with load low and once with load high, and
 err must be high after each; after the release it must be low again. In the
-CI run of 8d64579 all 233 vectors passed. ``make block-kit`` first runs the
+CI run of 2678033 all 233 vectors passed. ``make block-kit`` first runs the
 same testbench on the kit-only RTL below (macro RH_ACC8_KIT), where all 233
 passed too in the run named there.
 
@@ -80,8 +80,9 @@ block/constraint.sdc set:
 - the platform's own routing tracks (DR11), a 10 ns clock, and 2 ns of
   input and output delay on every other port.
 
-In the CI run of 8d64579 the detailed router found an access point for
-every pin and ended with no violation. A run on 2026-12-21 before that
+In the CI runs of 8d64579 and 2678033 (after rh_mux2_1 grew from 12 to 13
+sites) the detailed router found an access point for every pin and ended
+with no violation. A run on 2026-12-21 before that
 commit, with the LEF as Magic writes it, routed as cleanly, but signoff's
 routed check found 8 V1.b errors in the kit's DRC: the router's Via1 lay
 0.03 to 0.13 um from a Via1 inside rh_fa_1 and rh_famirror_1, against the
@@ -102,7 +103,10 @@ still held 2 violations each when they were stopped after about 8 minutes
 of detailed routing; the placement of the default density routes in about
 2 minutes. In the CI run of 8d64579 the flow took 207 s on two
 cores, 81 s of them in global routing and 113 s in detailed routing, and the
-block stage with OpenSTA 263.8 s of its 8 minutes (doc/ci_budget.rst). A
+block stage with OpenSTA 263.8 s of its 8 minutes (doc/ci_budget.rst). In
+the CI run of 2678033, on eight cores shared with other work, the flow took
+247 s (77 s in global routing, 153 s in detailed routing) and the stage
+317.0 s. A
 change that moves rh_fa_1's pins or the placement may bring the long
 iterations back.
 
@@ -110,15 +114,16 @@ Sign-off
 --------
 
 signoff/rh.toml names build/block/6_final.odb and 6_final.gds under
-[routed]. In the CI run of 8d64579 signoff's routed check passed: every row
-cell as now drawn, the kit's DRC with no violation, and LVS with 1240
+[routed]. In the CI runs of 8d64579 and 2678033 signoff's routed check
+passed: every row cell as now drawn, the kit's DRC with no violation, and LVS with 1240
 devices matching. The fault power_after_dont_touch
 (tests/faults/power_after_dont_touch.patch) connects power after dont_touch;
 the flow then skips every rh instance in its power connection (ODB-0383),
 and in a run of the patched flow on 2026-12-21 LVS of the routed block
 failed with the rails of all 33 rh instances unmatched (66 nets), while DRC
 passed. signoff's faults check plants it in CI, and in the CI run of
-8d64579 it was caught by the routed check's LVS in the same way.
+8d64579 and of 2678033 it was caught by the routed check's LVS in the same
+way.
 
 Timing and area
 ---------------
@@ -132,7 +137,7 @@ The platform gives OpenRCX one set of rules, so the ss figures use the same
 typical wires as the tt ones; only the cells' Liberty changes. The area is
 the sum of the Liberty areas of the netlist's cells, without the fill
 cells. The rh_acc8 figures come from ``make block`` in the CI run
-of 8d64579; the kit-only figures come from ``make block-kit`` at commit
+of 2678033; the kit-only figures come from ``make block-kit`` at commit
 461d773 on 2026-12-21, which CI does not run (the RTL and the flow's
 configuration are the same in both commits; 461d773 adds the testbench's
 kit-only run). The kit-only block is block/rh_acc8_kit.v, the same RTL with
@@ -149,19 +154,19 @@ carry-lookahead adder.
      - rh_acc8 ss
      - kit-only ss
    * - worst setup slack
-     - 5.964 ns
+     - 5.940 ns
      - 6.627 ns
-     - 4.714 ns
+     - 4.677 ns
      - 5.828 ns
    * - worst hold slack
-     - 0.573 ns
+     - 0.532 ns
      - 0.557 ns
-     - 0.932 ns
+     - 0.864 ns
      - 0.889 ns
    * - carry chain, clock pin to D
-     - 1.813 ns
+     - 1.820 ns
      - 1.212 ns
-     - 2.918 ns
+     - 2.926 ns
      - 1.897 ns
    * - cells (rh, kit)
      - 33, 29
@@ -169,9 +174,9 @@ carry-lookahead adder.
      - 33, 29
      - 0, 213
    * - area of the rh cells
-     - 1442.4 um2
+     - 1457.0 um2
      - 0 um2
-     - 1442.4 um2
+     - 1457.0 um2
      - 0 um2
    * - area of the kit cells
      - 680.4 um2
@@ -179,9 +184,9 @@ carry-lookahead adder.
      - 680.4 um2
      - 2600.0 um2
    * - cell area in all
-     - 2122.8 um2
+     - 2137.4 um2
      - 2600.0 um2
-     - 2122.8 um2
+     - 2137.4 um2
      - 2600.0 um2
 
 The worst setup path of rh_acc8 is not the chain, which leaves about 8.1 ns
@@ -191,7 +196,7 @@ The ripple chain of rh_fa_1 is 50% slower than the kit's lookahead adder at
 tt and 54% at ss, and rh_acc8's cells take 18% less area. Beside the ten
 flip-flops (489.9 um2 in both), the kit-only block holds 2110.1 um2 of kit
 cells (the two lookahead adders, the compare, the multiplexers and the
-buffers), against 1633.0 um2 in rh_acc8: 1442.4 um2 of rh cells, of which
+buffers), against 1647.4 um2 in rh_acc8: 1457.0 um2 of rh cells, of which
 1001.5 um2 are the sixteen adders, and 190.5 um2 of kit cells. Power is not
 measured yet (plan:study:kit_comparison).
 
@@ -204,7 +209,7 @@ pin capacitance of what it drives plus the net's total capacitance in the
 extraction, with the greatest delay over the arc's timing groups. It starts
 from the slew at the launch register's clock pin, the only figure besides
 the path's pins and edges that it takes from OpenSTA. The sum must lie
-within 10% of OpenSTA's chain. In the CI run of 8d64579 the rh chain is the
+within 10% of OpenSTA's chain. In the CI run of 2678033 the rh chain is the
 register's clock to Q (falling), eight CI to CO arcs of rh_fa_1 (falling)
 and sg13g2_and2_1's A to X; the kit-only chain of 461d773 is the clock to
 Q, a buffer and six gates of the lookahead's carry path:
@@ -217,13 +222,13 @@ Q, a buffer and six gates of the lookahead's carry path:
      - OpenSTA
      - difference
    * - rh_acc8 tt
-     - 1.683 ns
-     - 1.813 ns
-     - -7.2%
+     - 1.687 ns
+     - 1.820 ns
+     - -7.3%
    * - rh_acc8 ss
-     - 2.738 ns
-     - 2.918 ns
-     - -6.1%
+     - 2.746 ns
+     - 2.926 ns
+     - -6.2%
    * - kit-only tt
      - 1.163 ns
      - 1.212 ns
@@ -234,9 +239,9 @@ Q, a buffer and six gates of the lookahead's carry path:
      - -3.5%
 
 The hand sum lies below OpenSTA's because it takes the wire as a lumped
-capacitor: at tt OpenSTA gives the first seven carries a slew of 0.123 to
-0.131 ns and a delay of 0.185 to 0.196 ns each, with about 2 ps more in
-each wire, where the tables at the same total load give 0.089 to 0.095 ns
-and 0.176 to 0.182 ns. The area check counts the
+capacitor: in the CI run of 8d64579 at tt OpenSTA gave the first seven
+carries a slew of 0.123 to 0.131 ns and a delay of 0.185 to 0.196 ns each,
+with about 2 ps more in each wire, where the tables at the same total load
+gave 0.089 to 0.095 ns and 0.176 to 0.182 ns. The area check counts the
 netlist's instances and multiplies each by its Liberty area; both blocks'
 areas equal OpenSTA's.

@@ -577,11 +577,10 @@ the repository today.
      - qcrit_ratio_mux2 at tt and ss
      - met. A0N, A1N and both transmission gates take the full heights, and
        the SN inverter is 0.50 um and 0.60 um wide, which keeps pin S under
-       5 fF (4.72 fF at tt). On the extracted cell, in a run of the upset
-       bench on 2026-12-21 before the commit, the least charge is 17.344 to
-       17.500 fC at tt (XB) and 12.500 to 12.656 fC at ss (X), and
-       qcrit_ratio_mux2 reads 1.1100 and 1.0526. The row left
-       signoff/pending.
+       5 fF (4.72 fF at tt). In the CI run of 2678033 the extracted cell's
+       least charge is 17.344 to 17.500 fC at tt (XB) and 12.500 to
+       12.656 fC at ss (X), qcrit_ratio_mux2 reads 1.1100 and 1.0526, and
+       signoff's verdict is SIGNOFF PASS. The row left signoff/pending.
    * - DR35
      - The review of the changes DR28 to DR34 found that the platform already
        sets MATCH_CELL_FOOTPRINT=1, and that a cell without a cell_footprint

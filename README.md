@@ -132,7 +132,7 @@ benches/seu/seu.tcl is the critical-charge bench, which signoff runs at tt and s
 
 The current is that of a 1 pF capacitor driven with the pulse's integral, copied into the node by a current-controlled source, because an EXP source under the 20 ps step limit delivered 3% too little charge. The copies of one cell, a node and state each at its own trial charge, share a deck of up to 32 copies, and the decks are spread over one ngspice session for each core, each in its own folder. A node that still holds at 160 fC is printed as such and counts as 160 fC. Besides the figures the bench prints every node and state with its bracket, the floating node states, the nodes of rh_fa_1 below the mirror adder's least charge, and both adders' device sizes and delays from CI.
 
-seu.qcrit_ratio is rh_fa_1's least charge over rh_famirror_1's and the specification binds it at 1.0 or more. The figures below are from signoff in the CI run of 253dc35, where the bench used 479.3 CPU-seconds at tt and 447.8 at ss. The project binds four more ratios at 1.0 or more, rh_inv_1, rh_xor2_1 and rh_mux2_1 each over the kit cell of the same function, and rh_fa_1 over the kit-built adder.
+seu.qcrit_ratio is rh_fa_1's least charge over rh_famirror_1's and the specification binds it at 1.0 or more. The figures below are from signoff in the CI run of 2678033 on eight cores, where the bench used 399.2 CPU-seconds at tt and 383.6 at ss. Every figure but rh_mux2_1's equals that of the earlier CI run of 253dc35. The project binds four more ratios at 1.0 or more, rh_inv_1, rh_xor2_1 and rh_mux2_1 each over the kit cell of the same function, and rh_fa_1 over the kit-built adder.
 
 | cell | least charge at tt (fC) | node | least charge at ss (fC) | node |
 |---|---:|---|---:|---|
@@ -140,7 +140,7 @@ seu.qcrit_ratio is rh_fa_1's least charge over rh_famirror_1's and the specifica
 | rh_famirror_1 | 15.000 to 15.156 | SN | 11.562 to 11.719 | SN |
 | rh_inv_1 | 18.750 to 18.906 | Y | 12.344 to 12.500 | Y |
 | rh_xor2_1 | 12.031 to 12.188 | XNB | 9.375 to 9.531 | XNB |
-| rh_mux2_1 | 12.031 to 12.188 | XB | 9.375 to 9.531 | XB |
+| rh_mux2_1 | 17.344 to 17.500 | XB | 12.500 to 12.656 | X |
 | sg13g2_inv_1 | 17.344 to 17.500 | Y | 11.406 to 11.562 | Y |
 | sg13g2_xor2_1 | 11.719 to 11.875 | X | 8.281 to 8.438 | X |
 | sg13g2_mux2_1 | 15.469 to 15.625 | net6 | 11.719 to 11.875 | net6 |
@@ -151,10 +151,10 @@ seu.qcrit_ratio is rh_fa_1's least charge over rh_famirror_1's and the specifica
 | qcrit_ratio (rh_fa_1 over rh_famirror_1) | 1.0825 | 1.0667 |
 | qcrit_ratio_inv | 1.0714 | 1.0676 |
 | qcrit_ratio_xor2 | 1.0132 | 1.1111 |
-| qcrit_ratio_mux2 | 0.7700 | 0.7895 |
+| qcrit_ratio_mux2 | 1.1100 | 1.0526 |
 | qcrit_ratio_kitfa (rh_fa_1 over the kit-built adder) | 1.3816 | 1.4815 |
 
-At both corners no node of rh_fa_1 lies below the mirror adder's least charge. Both adders share their output inverters, so their least charges lie close, and the kit-built adder, whose S comes straight from a kit sg13g2_xor2_1, is the comparison that shows the gain. rh_mux2_1 misses its row, because XB, between its transmission gates and its output inverter, takes about 9.5 fC at ss against the kit multiplexer's 11.9 fC, and the row stays in signoff/pending until the cell is re-sized.
+At both corners no node of rh_fa_1 lies below the mirror adder's least charge. Both adders share their output inverters, so their least charges lie close, and the kit-built adder, whose S comes straight from a kit sg13g2_xor2_1, is the comparison that shows the gain. rh_mux2_1 meets its row since its data inverters and transmission gates take the full heights. Before that change (the CI run of 253dc35) XB took 12.031 to 12.188 fC at tt and 9.375 to 9.531 fC at ss, a ratio of 0.77 and 0.79 against the kit multiplexer's inner node, which is held through two fully driven devices from a rail. At ss the output X now sets the cell's least charge.
 
 The search is checked against a hand calculation in every run. A bare 10 fF capacitor held at VDD through 1 GOhm, with no load, must upset at C.VDD/2, inside its final bracket widened by 1%, and the run fails otherwise (5.9375 to 6.0938 fC at tt and 5.3125 to 5.4688 fC at ss). tests/seu.test holds the bench's tests: the least over states and nodes with unequal values in both orders, the first bracket, a doubling, a node upsetting at exactly 160 fC and one holding just past it, the early stop at exactly twice and just past twice the least, the ratio of 12.66 fC over 12.70 fC, which is halved further and never passes, the kit inverter against itself, which stays undecided and fails, the floating rule at exactly VDD/2 and just past it, the hand check at 1.2, 1.08 and 1.1 V, the step limit of 20 ps against 5 ps on the inverters, and a garbled netlist, a missing cell, an ngspice error and an unreadable header, each of which must fail the run. In one run of the whole bench with the step limit at 5 ps, made while the bench was written, the adders' least charges agreed with the 20 ps run within one step, while some strong states far above a cell's least charge moved by 2 to 27 steps.
 
