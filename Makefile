@@ -101,7 +101,7 @@ truth: views/verilog/rh_fa_1.v views/verilog/rh_xor2_1.v tests/truth/truth.tcl t
 # and OpenSTA on the routed block at tt and ss with the hand sum of its carry
 # chain. The flow reads the committed LEF and Liberty and the built GDS.
 KIT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
-BLOCK_SRC := block/common.mk block/constraint.sdc
+BLOCK_SRC := block/common.mk block/constraint.sdc block/pdn.tcl
 BLOCK_FINAL := 6_final.odb 6_final.gds 6_final.v 6_final.sdc 6_final.spef
 
 block-sim:

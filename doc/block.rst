@@ -72,9 +72,17 @@ block/constraint.sdc set:
 - PRE_FLOORPLAN_TCL (block/pre_floorplan.tcl), which connects every
   instance's VDD and VSS and then sets dont_touch on every rh instance
   (DR15); its log line reads "dont_touch on 33 rh instances";
-- a 140 um die, the core from (17.76, 18.90) to (122.40, 120.96) um, its
-  corner on the 0.48 um site grid and the 3.78 um row grid (218 sites by 27
-  rows);
+- an 82.08 um by 79.38 um die with a core of 123 sites by 15 rows, from
+  (11.52, 11.34) to (70.56, 68.04) um, its corner on the 0.48 um site grid
+  and the 3.78 um row grid, so that the cells sit at 60% core utilisation
+  or more, where users place cells (design review DR29); block/common.mk
+  derives both areas from the counts of sites and rows and of the margin's
+  sites and rows;
+- PDN_TCL (block/pdn.tcl), the platform's grid with a ring of two 2.2 um
+  rails 2.0 um from the core, which ends 8.4 um out where the platform's
+  ring needs 17.5 um, and PLACE_DENSITY_LB_ADDON of 0.2, which sets global
+  placement's target a fifth of the way from the placer's lower bound to
+  full density, so that it follows the cells as they grow;
 - FILL_CELLS of sg13g2_fill_1 and sg13g2_fill_2 alone, because the kit's
   decap cells break M1.b;
 - the platform's own routing tracks (DR11), a 10 ns clock, and 2 ns of

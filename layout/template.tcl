@@ -42,17 +42,18 @@ namespace eval rh {
     variable psd_bottom 1.76
     variable psd_top_gap 0.03
 
-    # Horizontal Metal2 tracks, for cells whose islands Metal1 and poly
-    # cannot join; they keep 0.26 um from the rails, because the block's
-    # power grid lays Metal2 over the rails without regard to a cell's OBS
-    variable track_y {0.58 1.00 1.42 1.84 2.26 2.68 3.10}
+    # The router runs Metal2 vertically, so a cell's Metal2 stays in short
+    # jumpers. A box wider than one site must be at least as tall as it is
+    # wide, and every box keeps M2.b plus the M2.c1 endcap of the router's
+    # via from each pin's Via1 landing.
     variable metal2_space 0.21
-    variable metal2_area 0.144
+    variable metal2_endcap 0.05
 
     variable cell ""
     variable width 0
     variable diffusions [list]
-    variable track_vias [list]
+    variable metal2_boxes [list]
+    variable pin_landings [list]
 }
 
 source [file join $rh::root rules read.tcl]
@@ -62,12 +63,28 @@ proc rh::um {value} {
 }
 
 proc rh::paint_box {layer x1 y1 x2 y2} {
+    variable cell
     variable via1_boxes
+    variable metal2_boxes
+    foreach value [list $x1 $y1 $x2 $y2] {
+        if {![string is double -strict $value]} {
+            error "$cell: $layer box {$x1 $y1 $x2 $y2} is not four numbers"
+        }
+    }
     box [um $x1] [um $y1] [um $x2] [um $y2]
     paint $layer
     if {$layer eq "via1"} {
         lappend via1_boxes [list $x1 $y1 $x2 $y2]
     }
+    if {$layer eq "metal2"} {
+        lappend metal2_boxes [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
+            [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
+    }
+}
+
+proc rh::place {box} {
+    lassign $box x1 y1 x2 y2
+    return [format "x %.3f to %.3f, y %.3f to %.3f" $x1 $x2 $y1 $y2]
 }
 
 # read the rules and derive the vertical stack from them
@@ -133,7 +150,8 @@ proc rh::begin {name sites} {
     set cell $name
     set width [expr {$sites * $site}]
     variable diffusions [list]
-    variable track_vias [list]
+    variable metal2_boxes [list]
+    variable pin_landings [list]
 
     drc off
     cellname rename (UNNAMED) $name
@@ -339,109 +357,6 @@ proc rh::via1 {x y {endcap y}} {
     }
 }
 
-# height of a Metal2 track
-proc rh::track {index} {
-    variable track_y
-    return [lindex $track_y $index]
-}
-
-# Via1 on a Metal2 track, its Metal1 landing long along m1 (x or y); the
-# Metal2 is long along x, so that neighbouring tracks keep their space
-proc rh::track_via {net track x {m1 y}} {
-    variable cell
-    variable track_y
-    variable track_vias
-    variable via_size
-    variable via_enclosure
-    variable via_endcap
-    if {![string is integer -strict $track] || $track < 0 || $track >= [llength $track_y]} {
-        error "$cell: track '$track' of net $net is not one of the template's tracks 0 to [expr {[llength $track_y] - 1}]"
-    }
-    if {![string is double -strict $x]} {
-        error "$cell: via of net $net on track $track has x '$x', which is not a number"
-    }
-    if {$m1 ni {x y}} {
-        error "$cell: via of net $net has Metal1 long along '$m1', not x or y"
-    }
-    set y [lindex $track_y $track]
-    set half [expr {$via_size / 2.0}]
-    set side [expr {$half + $via_enclosure}]
-    set end [expr {$half + $via_endcap}]
-    paint_box via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    if {$m1 eq "y"} {
-        metal [expr {$x - $side}] [expr {$y - $end}] [expr {$x + $side}] [expr {$y + $end}]
-    } else {
-        metal [expr {$x - $end}] [expr {$y - $side}] [expr {$x + $end}] [expr {$y + $side}]
-    }
-    metal2 [expr {$x - $end}] [expr {$y - $side}] [expr {$x + $end}] [expr {$y + $side}]
-    lappend track_vias [list $track $net $x]
-}
-
-# The Metal2 of every net on every track, from its first via to its last.
-# Two nets that meet or come closer than Metal2's space on one track, or a
-# run below Metal2's minimum area, stop the build.
-proc rh::tracks {} {
-    variable cell
-    variable track_y
-    variable track_vias
-    variable via_size
-    variable via_enclosure
-    variable via_endcap
-    variable metal2_space
-    variable metal2_area
-    set end [expr {$via_size / 2.0 + $via_endcap}]
-    set side [expr {$via_size / 2.0 + $via_enclosure}]
-    set runs [dict create]
-    foreach via $track_vias {
-        lassign $via track net x
-        set key [list $track $net]
-        if {[dict exists $runs $key]} {
-            lassign [dict get $runs $key] left right
-            dict set runs $key [list [expr {min($left, $x)}] [expr {max($right, $x)}]]
-        } else {
-            dict set runs $key [list $x $x]
-        }
-    }
-    set spans [list]
-    dict for {key span} $runs {
-        lassign $key track net
-        lassign $span left right
-        set x1 [expr {$left - $end}]
-        set x2 [expr {$right + $end}]
-        set area [expr {($x2 - $x1) * 2 * $side}]
-        if {$area < $metal2_area - 1e-6} {
-            error "$cell: Metal2 of $net on track $track has an area of [format %.4f $area] um2, below [format %.3f $metal2_area]"
-        }
-        lappend spans [list $track $x1 $x2 $net]
-    }
-
-    # by track, then from left to right; each run against the furthest
-    # reach of the runs before it on its track
-    set track ""
-    foreach span [lsort -integer -index 0 [lsort -real -index 1 $spans]] {
-        lassign $span this x1 x2 net
-        if {$this ne $track} {
-            set track $this
-            set reach ""
-        }
-        if {$reach ne ""} {
-            lassign $reach reach_x reach_net
-            set gap [expr {$x1 - $reach_x}]
-            if {$gap < 0} {
-                error "$cell: Metal2 of $net and $reach_net overlap on track $track"
-            }
-            if {$gap < $metal2_space - 1e-6} {
-                error "$cell: Metal2 of $net and $reach_net on track $track lie [format %.3f $gap] um apart, less than [format %.2f $metal2_space]"
-            }
-        }
-        if {$reach eq "" || $x2 > [lindex $reach 0]} {
-            set reach [list $x2 $net]
-        }
-        set y [lindex $track_y $track]
-        metal2 $x1 [expr {$y - $side}] $x2 [expr {$y + $side}]
-    }
-}
-
 # signal pin: a Metal1 landing for a Via1 centred at (x, y), x on the site grid
 proc rh::pin {name x y direction} {
     variable cell
@@ -457,6 +372,9 @@ proc rh::pin {name x y direction} {
     }
     set half_x [expr {$landing_x / 2.0}]
     set half_y [expr {$landing_y / 2.0}]
+    variable pin_landings
+    lappend pin_landings [list $name [expr {$x - $half_x}] [expr {$y - $half_y}] \
+        [expr {$x + $half_x}] [expr {$y + $half_y}]]
     paint_box metal1 [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
     box [um [expr {$x - $half_x}]] [um [expr {$y - $half_y}]] [um [expr {$x + $half_x}]] [um [expr {$y + $half_y}]]
     label $name c metal1
@@ -534,6 +452,7 @@ proc rh::order_ports {} {
 proc rh::finish {} {
     variable build
     variable cell
+    check_metal2
     foreach folder {gds mag lef} {
         file mkdir [file join $build $folder]
     }
@@ -555,6 +474,81 @@ proc rh::finish {} {
     lef write $lef -nomaster
     header_lef $lef
     via1_obstructions $lef
+}
+
+# Metal2 boxes that continue one another in a straight line, joined, so
+# that a run drawn in pieces is measured whole
+proc rh::metal2_runs {} {
+    variable metal2_boxes
+    set runs $metal2_boxes
+    set joined 1
+    while {$joined} {
+        set joined 0
+        set count [llength $runs]
+        for {set i 0} {$i < $count && !$joined} {incr i} {
+            lassign [lindex $runs $i] ax1 ay1 ax2 ay2
+            for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+                lassign [lindex $runs $j] bx1 by1 bx2 by2
+                set along_x [expr {abs($ay1 - $by1) < 1e-6 && abs($ay2 - $by2) < 1e-6
+                    && $ax1 <= $bx2 + 1e-6 && $bx1 <= $ax2 + 1e-6}]
+                set along_y [expr {abs($ax1 - $bx1) < 1e-6 && abs($ax2 - $bx2) < 1e-6
+                    && $ay1 <= $by2 + 1e-6 && $by1 <= $ay2 + 1e-6}]
+                if {$along_x || $along_y} {
+                    set run [list [expr {min($ax1, $bx1)}] [expr {min($ay1, $by1)}] \
+                        [expr {max($ax2, $bx2)}] [expr {max($ay2, $by2)}]]
+                    set runs [lreplace [lreplace $runs $j $j] $i $i $run]
+                    set joined 1
+                    break
+                }
+            }
+        }
+    }
+    return $runs
+}
+
+# no horizontal Metal2 runs, and no Metal2 where the router lands on a pin
+proc rh::check_metal2 {} {
+    variable cell
+    variable site
+    variable metal2_boxes
+    variable pin_landings
+    variable metal2_space
+    variable metal2_endcap
+
+    foreach run [metal2_runs] {
+        lassign $run x1 y1 x2 y2
+        set wide [expr {$x2 - $x1}]
+        set high [expr {$y2 - $y1}]
+        if {$wide > $site + 1e-6 && $wide > $high + 1e-6} {
+            error "$cell: Metal2 at [place $run] runs horizontally, [format %.3f $wide] um wide and [format %.3f $high] um high; Metal2 wider than one site ([format %.2f $site]) must be at least as tall as it is wide"
+        }
+    }
+
+    # each box against its nearest landing
+    set clear [expr {$metal2_space + $metal2_endcap}]
+    foreach box $metal2_boxes {
+        lassign $box x1 y1 x2 y2
+        set nearest ""
+        foreach landing $pin_landings {
+            lassign $landing name px1 py1 px2 py2
+            set dx [expr {max(0.0, $px1 - $x2, $x1 - $px2)}]
+            set dy [expr {max(0.0, $py1 - $y2, $y1 - $py2)}]
+            set gap [expr {hypot($dx, $dy)}]
+            if {$nearest eq "" || $gap < [lindex $nearest 0]} {
+                set nearest [list $gap $name]
+            }
+        }
+        if {$nearest eq ""} {
+            continue
+        }
+        lassign $nearest gap name
+        if {$gap < 1e-6} {
+            error "$cell: Metal2 at [place $box] reaches the Via1 landing of pin $name"
+        }
+        if {$gap < $clear - 1e-6} {
+            error "$cell: Metal2 at [place $box] lies [format %.3f $gap] um from the Via1 landing of pin $name, less than M2.b's [format %.2f $metal2_space] plus M2.c1's [format %.2f $metal2_endcap]"
+        }
+    }
 }
 
 # Magic's LEF leaves out the cut layers, so a router would place its own

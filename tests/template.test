@@ -167,33 +167,75 @@ tcltest::test template.wrong_port {a layout port that the schematic lacks fails}
     draw wrong_port
 } -match glob -result "exit 1 case wrong_port: tc_cell: layout ports {B VDD VSS Y} differ from schematic ports {A VDD VSS Y}"
 
-tcltest::test template.tracks_apart {two nets on a track exactly Metal2's space apart, each run at the minimum area, build} -body {
-    draw tracks_apart
+tcltest::test template.metal2_site_wide {Metal2 exactly one site wide and less tall builds} -body {
+    draw metal2_site_wide
 } -result "exit 0"
 
-tcltest::test template.tracks_close {two nets on a track 0.005 um inside Metal2's space fail} -body {
-    draw tracks_close
-} -result "exit 1 case tracks_close: tc_cell: Metal2 of Q and P on track 2 lie 0.205 um apart, less than 0.21"
+tcltest::test template.metal2_past_site {Metal2 0.005 um wider than one site and less tall fails} -body {
+    draw metal2_past_site
+} -result "exit 1 case metal2_past_site: tc_cell: Metal2 at x 0.300 to 0.785, y 2.500 to 2.700 runs horizontally, 0.485 um wide and 0.200 um high; Metal2 wider than one site (0.48) must be at least as tall as it is wide"
 
-tcltest::test template.tracks_close_reversed {the same with the nets listed and placed the other way round fails} -body {
-    draw tracks_close_reversed
-} -result "exit 1 case tracks_close_reversed: tc_cell: Metal2 of P and Q on track 2 lie 0.205 um apart, less than 0.21"
+tcltest::test template.metal2_nothing_written {a cell that fails the Metal2 check leaves no views} -body {
+    global run_root
+    draw metal2_past_site
+    glob -nocomplain -tails -directory [file join $run_root metal2_past_site] gds mag lef
+} -result ""
 
-tcltest::test template.tracks_overlap {a run inside another net's run on the same track fails} -body {
-    draw tracks_overlap
-} -result "exit 1 case tracks_overlap: tc_cell: Metal2 of Q and P overlap on track 2"
+tcltest::test template.metal2_square {Metal2 0.60 um wide and as tall builds} -body {
+    draw metal2_square
+} -result "exit 0"
 
-tcltest::test template.tracks_area_below {a run 0.01 um short of Metal2's minimum area fails} -body {
-    draw tracks_area_below
-} -result "exit 1 case tracks_area_below: tc_cell: Metal2 of P on track 2 has an area of 0.1428 um2, below 0.144"
+tcltest::test template.metal2_wider_than_tall {Metal2 0.60 um wide and 0.595 um tall fails} -body {
+    draw metal2_wider_than_tall
+} -result "exit 1 case metal2_wider_than_tall: tc_cell: Metal2 at x 0.300 to 0.900, y 2.405 to 3.000 runs horizontally, 0.600 um wide and 0.595 um high; Metal2 wider than one site (0.48) must be at least as tall as it is wide"
 
-tcltest::test template.tracks_no_track {a via on a track the template lacks fails} -body {
-    draw tracks_no_track
-} -result "exit 1 case tracks_no_track: tc_cell: track '7' of net P is not one of the template's tracks 0 to 6"
+tcltest::test template.metal2_in_pieces {a run drawn as two abutting boxes is measured whole and fails} -body {
+    draw metal2_in_pieces
+} -result "exit 1 case metal2_in_pieces: tc_cell: Metal2 at x 0.300 to 0.800, y 2.500 to 2.700 runs horizontally, 0.500 um wide and 0.200 um high; Metal2 wider than one site (0.48) must be at least as tall as it is wide"
 
-tcltest::test template.tracks_garbled {a via whose x is not a number fails} -body {
-    draw tracks_garbled
-} -result "exit 1 case tracks_garbled: tc_cell: via of net P on track 2 has x 'abc', which is not a number"
+tcltest::test template.metal2_reversed {a run drawn from its upper right corner fails alike} -body {
+    draw metal2_reversed
+} -result "exit 1 case metal2_reversed: tc_cell: Metal2 at x 0.300 to 0.785, y 2.500 to 2.700 runs horizontally, 0.485 um wide and 0.200 um high; Metal2 wider than one site (0.48) must be at least as tall as it is wide"
+
+tcltest::test template.metal2_garbled {a Metal2 corner that is not a number fails} -body {
+    draw metal2_garbled
+} -result "exit 1 case metal2_garbled: tc_cell: metal2 box {0.30 2.50 abc 2.70} is not four numbers"
+
+tcltest::test template.pin_clear_x {Metal2 beside a pin exactly 0.26 um from its landing builds} -body {
+    draw pin_clear_x
+} -result "exit 0"
+
+tcltest::test template.pin_inside_x {Metal2 beside a pin 0.255 um from its landing fails} -body {
+    draw pin_inside_x
+} -result "exit 1 case pin_inside_x: tc_cell: Metal2 at x 0.880 to 1.080, y 1.400 to 1.800 lies 0.255 um from the Via1 landing of pin A, less than M2.b's 0.21 plus M2.c1's 0.05"
+
+tcltest::test template.pin_clear_y {Metal2 above a pin exactly 0.26 um from its landing builds} -body {
+    draw pin_clear_y
+} -result "exit 0"
+
+tcltest::test template.pin_inside_y {Metal2 above a pin 0.255 um from its landing fails} -body {
+    draw pin_inside_y
+} -result "exit 1 case pin_inside_y: tc_cell: Metal2 at x 0.380 to 0.580, y 1.960 to 2.560 lies 0.255 um from the Via1 landing of pin A, less than M2.b's 0.21 plus M2.c1's 0.05"
+
+tcltest::test template.pin_inside_before {the same Metal2 drawn before the pins fails alike} -body {
+    draw pin_inside_before
+} -result "exit 1 case pin_inside_before: tc_cell: Metal2 at x 0.380 to 0.580, y 1.960 to 2.560 lies 0.255 um from the Via1 landing of pin A, less than M2.b's 0.21 plus M2.c1's 0.05"
+
+tcltest::test template.pin_clear_diagonal {Metal2 0.19 um off a pin's landing in x and in y (0.269 um) builds} -body {
+    draw pin_clear_diagonal
+} -result "exit 0"
+
+tcltest::test template.pin_inside_diagonal {Metal2 0.18 um off a pin's landing in x and in y (0.255 um) fails} -body {
+    draw pin_inside_diagonal
+} -result "exit 1 case pin_inside_diagonal: tc_cell: Metal2 at x 0.805 to 1.005, y 1.885 to 2.285 lies 0.255 um from the Via1 landing of pin A, less than M2.b's 0.21 plus M2.c1's 0.05"
+
+tcltest::test template.pin_on_landing {Metal2 over a pin's landing fails} -body {
+    draw pin_on_landing
+} -result "exit 1 case pin_on_landing: tc_cell: Metal2 at x 0.380 to 0.580, y 1.600 to 2.200 reaches the Via1 landing of pin A"
+
+tcltest::test template.pin_via_inside {the Metal2 pad of a Via1 0.255 um from a pin's landing fails} -body {
+    draw pin_via_inside
+} -result "exit 1 case pin_via_inside: tc_cell: Metal2 at x 0.375 to 0.585, y 1.960 to 2.250 lies 0.255 um from the Via1 landing of pin A, less than M2.b's 0.21 plus M2.c1's 0.05"
 
 tcltest::test template.no_cell {make_cell without a cell fails} -body {
     make_cell ""

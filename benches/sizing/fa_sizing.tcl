@@ -11,7 +11,8 @@ namespace eval sizing {
     variable cell rh_fa_1
     variable all_groups {
         rh_fa_1 {
-            inn {MN0 MN1 MN2} inp {MP0 MP1 MP2} cnn {MN3} cnp {MP3}
+            ann {MN0} anp {MP0} ain {MN20A MN20B} aip {MP20A MP20B}
+            inn {MN1 MN2} inp {MP1 MP2} cnn {MN3} cnp {MP3}
             passn {MN4 MN5 MN6 MN7 MN8 MN9 MN11 MN12} passp {MP4 MP5 MP6 MP7 MP8 MP9 MP11 MP12}
             muxn {MN14A MN14B MN15A MN15B MN16A MN16B MN17A MN17B}
             muxp {MP14A MP14B MP15A MP15B MP16A MP16B MP17A MP17B}
@@ -22,9 +23,36 @@ namespace eval sizing {
             outn {MN12 MN13} outp {MP12 MP13}
         }
     }
+
+    # tried when no variant is given, the schematic first
+    variable all_candidates {
+        rh_fa_1 {
+            schematic {}
+            ai_one_finger {ain 0.65x1 aip 1.24x1}
+            ai_three_fingers {ain 0.65x3 aip 1.24x3}
+            an_nmos_0.65 {ann 0.65}
+            mux_pmos_1.24 {muxp 1.24}
+            first_stage_pmos_0.67 {passp 0.67}
+        }
+    }
 }
 
-# the schematic as simulation subcircuits, with some widths changed
+# width in um and finger count (empty if as drawn) of one change: 1.24
+# sets each device of a group, 1.24x3 also gives each of its fingered
+# devices three fingers
+proc sizing::read_change {change} {
+    if {![regexp {^([0-9.]+)(?:x([0-9]+))?$} $change -> width fingers]
+        || ![string is double -strict $width] || $width <= 0} {
+        error "a change is WIDTH or WIDTHxFINGERS in um, not '$change'"
+    }
+    if {$fingers ne "" && ($fingers < 1 || $fingers > 26)} {
+        error "fingers are 1 to 26, A to Z, not $fingers"
+    }
+    return [list $width $fingers]
+}
+
+# the schematic as simulation subcircuits, with some widths and finger
+# counts changed
 proc sizing::netlist {cdl changes} {
     variable cell
     variable all_groups
@@ -33,16 +61,27 @@ proc sizing::netlist {cdl changes} {
     }
     set groups [dict get $all_groups $cell]
     set widths [dict create]
-    dict for {group width} $changes {
+    set counts [dict create]
+    dict for {group change} $changes {
         if {![dict exists $groups $group]} {
             error "no device group $group"
         }
+        lassign [read_change $change] width count
         foreach device [dict get $groups $group] {
             dict set widths $device $width
+            if {$count eq ""} {
+                continue
+            }
+            if {![regexp {^(\w*\d)([A-Z])$} $device -> stem letter]} {
+                error "group $group has $device, which is not a finger: a finger count needs fingers named like MN20A"
+            }
+            dict set counts $stem $count
         }
     }
+
     set channel [open $cdl r]
     set lines [list]
+    set last_fingers [dict create]
     foreach line [split [read $channel] \n] {
         if {[regexp {^(M\w+)\s+(.*)$} $line -> name rest]} {
             if {[dict exists $widths $name]} {
@@ -51,13 +90,36 @@ proc sizing::netlist {cdl changes} {
                 }
                 dict unset widths $name
             }
-            set line "X$name [string map {W= w= L= l=} $rest]"
+            set rest [string map {W= w= L= l=} $rest]
+            if {[regexp {^(\w*\d)([A-Z])$} $name -> stem letter] && [dict exists $counts $stem]} {
+                set index [expr {[scan $letter %c] - [scan A %c]}]
+                if {$index >= [dict get $counts $stem]} {
+                    continue
+                }
+                dict set last_fingers $stem [list [llength $lines] $index $rest]
+            }
+            set line "X$name $rest"
         }
         lappend lines $line
     }
     close $channel
     if {[dict size $widths] > 0} {
         error "$cdl has no device [join [dict keys $widths] {, }]"
+    }
+
+    # added fingers follow the last drawn one, from the bottom up so that
+    # the positions still hold
+    set places [list]
+    dict for {stem last} $last_fingers {
+        lappend places [list {*}$last $stem]
+    }
+    foreach place [lsort -integer -decreasing -index 0 $places] {
+        lassign $place position index rest stem
+        set added [list]
+        for {set finger [expr {$index + 1}]} {$finger < [dict get $counts $stem]} {incr finger} {
+            lappend added "X$stem[format %c [expr {[scan A %c] + $finger}]] $rest"
+        }
+        set lines [linsert $lines [expr {$position + 1}] {*}$added]
     }
     return [join $lines \n]
 }
@@ -84,9 +146,8 @@ proc sizing::delay {output name deck} {
 
 # worst delays in ps of each input and output direction, over the given
 # inputs and levels of the other two
-proc sizing::run {corner changes rundir {pins {a b ci}} {states {{0 0} {0 1} {1 0} {1 1}}}} {
+proc sizing::run {corner changes folder {pins {a b ci}} {states {{0 0} {0 1} {1 0} {1 1}}}} {
     set vdd [dict get $corner vdd]
-    set folder [file join $rundir [join [dict keys $changes] _]]
     file mkdir $folder
     char::write_spiceinit $folder
     variable cell
@@ -145,9 +206,66 @@ proc sizing::run {corner changes rundir {pins {a b ci}} {states {{0 0} {0 1} {1 
     return $worst
 }
 
-proc sizing::main {argv} {
+# the slower edge of each arc, as arc -> {edge ps}
+proc sizing::slower_edges {worst} {
+    set slower [dict create]
+    foreach pin {a b ci} {
+        foreach output {s co} {
+            foreach edge {rise fall} {
+                if {![dict exists $worst [list $pin $output $edge]]} {
+                    error "no $edge delay of $pin to $output"
+                }
+                set delay($edge) [dict get $worst [list $pin $output $edge]]
+                if {![string is double -strict $delay($edge)]} {
+                    error "the $edge delay of $pin to $output is not a number: '$delay($edge)'"
+                }
+            }
+            if {$delay(rise) > $delay(fall)} {
+                dict set slower [list $pin $output] [list rise $delay(rise)]
+            } else {
+                dict set slower [list $pin $output] [list fall $delay(fall)]
+            }
+        }
+    }
+    return $slower
+}
+
+# Sums are compared as printed, to 0.1 ps, so that two sums that read the
+# same are a tie and go to the candidate listed first.
+proc sizing::slower_sum {slower} {
+    set sum 0.0
+    dict for {arc edge} $slower {
+        set sum [expr {$sum + [lindex $edge 1]}]
+    }
+    return [format %.1f $sum]
+}
+
+# Picks the least sum of the slower edges from name -> worst. In a ripple
+# chain every carry moves the same way, so the slower edge of an arc sets
+# the chain, whatever the other edge does.
+proc sizing::choose {results} {
+    if {[dict size $results] == 0} {
+        error "no candidate to choose from"
+    }
+    set chosen ""
+    dict for {name worst} $results {
+        if {[catch {slower_edges $worst} slower]} {
+            error "candidate $name: $slower"
+        }
+        set sum [slower_sum $slower]
+        if {$chosen eq "" || $sum < $least} {
+            set chosen $name
+            set least $sum
+        }
+    }
+    return $chosen
+}
+
+# corner and candidates from the command line; -cell sets sizing::cell
+proc sizing::arguments {argv} {
+    variable all_candidates
     set corner_name ss
-    set variants [dict create schematic {}]
+    set variants [dict create]
     for {set index 0} {$index < [llength $argv]} {incr index} {
         set word [lindex $argv $index]
         if {$word in {-corner -cell}} {
@@ -163,23 +281,57 @@ proc sizing::main {argv} {
         } elseif {[regexp {^([\w.]+)=(.+)$} $word -> name spec]} {
             set changes [dict create]
             foreach item [split $spec ,] {
-                if {![regexp {^(\w+):([0-9.]+)$} $item -> group width] || ![string is double -strict $width] || $width <= 0} {
-                    error "cannot read '$item' in '$word': a change is GROUP:WIDTH in um"
+                if {![regexp {^(\w+):(.+)$} $item -> group change]} {
+                    error "cannot read '$item' in '$word': a change is GROUP:WIDTH or GROUP:WIDTHxFINGERS in um"
                 }
-                dict set changes $group $width
+                if {[catch {read_change $change} message]} {
+                    error "cannot read '$item' in '$word': $message"
+                }
+                dict set changes $group $change
             }
             dict set variants $name $changes
         } else {
             error "cannot read '$word'"
         }
     }
+
+    if {[dict size $variants] > 0} {
+        set candidates [dict merge {schematic {}} $variants]
+    } elseif {[dict exists $all_candidates $sizing::cell]} {
+        set candidates [dict get $all_candidates $sizing::cell]
+    } else {
+        set candidates {schematic {}}
+    }
+    return [dict create corner $corner_name candidates $candidates]
+}
+
+proc sizing::describe {changes} {
+    if {[dict size $changes] == 0} {
+        return "as drawn"
+    }
+    set items [list]
+    dict for {group change} $changes {
+        lappend items $group:$change
+    }
+    return [join $items ,]
+}
+
+proc sizing::main {argv} {
+    set options [arguments $argv]
+    set corner_name [dict get $options corner]
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
         set ::env(PDK_ROOT) /opt/pdk
     }
     set corner [char::corner [file join $::root signoff rh.limits.toml] $corner_name]
-    dict for {name changes} $variants {
+
+    set results [dict create]
+    dict for {name changes} [dict get $options candidates] {
         set worst [run $corner $changes [file join $::root build sizing $sizing::cell $corner_name $name]]
-        puts "$sizing::cell $name at $corner_name ([expr {[dict size $changes] ? $changes : "as drawn"}]), worst delays in ps:"
+        if {[catch {slower_edges $worst} slower]} {
+            error "candidate $name: $slower"
+        }
+        dict set results $name $worst
+        puts "$sizing::cell $name at $corner_name ([describe $changes]), worst delays in ps:"
         foreach pin {a b ci} {
             set cells [list]
             foreach output {s co} {
@@ -188,7 +340,21 @@ proc sizing::main {argv} {
             }
             puts [format "  %-2s  %s" $pin [join $cells "   "]]
         }
+        puts "  slower edges in ps:"
+        foreach pin {a b ci} {
+            set cells [list]
+            foreach output {s co} {
+                lassign [dict get $slower [list $pin $output]] edge delay
+                lappend cells [format "%-2s %6.1f %-4s" $output $delay $edge]
+            }
+            puts [format "  %-2s  %s" $pin [join $cells "   "]]
+        }
+        puts "  sum of slower edges [slower_sum $slower] ps"
+        flush stdout
     }
+
+    set chosen [choose $results]
+    puts "$sizing::cell at $corner_name: chosen $chosen, sum of slower edges [slower_sum [slower_edges [dict get $results $chosen]]] ps"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -1,201 +1,247 @@
 source [file join [file dirname [info script]] .. .. layout template.tcl]
 
 # Left to right: the CO inverter sharing its rail with the B-A carry stack,
-# the CI-B-A carry island, the CI-A-B sum island ending in SN, and the
-# CI-A-B sum stack sharing its rail with the S inverter. The islands break
-# at CON and SN, so every CI gate and every gate beside a CON, SN or output
-# column is led sideways under that column to a pad in a gap. The other
-# gates have their pads on the gate, A at track 3 and B at track 2.
-#
-# Tracks: 0 NC1 and NS1, 1 CON, 2 B, 3 A, 4 CI, 5 SN, 6 PC1 and PS1.
+# the CI-B-A carry island, the CI-A-B sum island ending in SN, and the CI-A-B
+# sum stack sharing its rail with the S inverter, wired in Metal1 and GatPoly
+# alone. Six lanes run along the cell: B and A on the two where gate pads
+# fit, CI and CON above them, and the lowest and highest for the series
+# nodes over a rail column and for the two sides of CON and SN. CON and SN
+# keep their NMOS and PMOS drains apart so that the lanes pass them, and
+# join the two sides at the gate of their output inverter. The CI gates and
+# the CON gate of the sum island stand beside a drain column and take their
+# net in GatPoly from a pad in the gap.
 
-rh::begin rh_famirror_1 24
-
-namespace eval mirror {}
-
-set wn 0.65
-set wp 1.24
-
-# contact spans; the PMOS contacts start clear of the pads at track 3
-set n_span {0.55 1.05}
-set p_span {2.20 3.23}
-
-proc mirror::island {left right} {
-    rh::ndiff [expr {$left - 0.15}] [expr {$right + 0.15}] $::wn
-    rh::pdiff [expr {$left - 0.15}] [expr {$right + 0.15}] $::wp
-}
-
-# column of one net through both rows
-proc mirror::full {x} {
-    rh::ncontact $x {*}$::n_span
-    rh::pcontact $x {*}$::p_span
-    rh::metal [expr {$x - 0.08}] [expr {[lindex $::n_span 0] - 0.05}] \
-        [expr {$x + 0.08}] [expr {[lindex $::p_span 1] + 0.05}]
-}
-
-# column of the rails
-proc mirror::rail {x} {
-    rh::ncontact $x {*}$::n_span
-    rh::pcontact $x {*}$::p_span
-    rh::metal [expr {$x - 0.08}] 0 [expr {$x + 0.08}] [expr {[lindex $::n_span 1] + 0.05}]
-    rh::metal [expr {$x - 0.08}] [expr {[lindex $::p_span 0] - 0.05}] [expr {$x + 0.08}] $rh::row_height
-}
-
-# split column: the NMOS net on track 0, the PMOS net on track 6
-proc mirror::split {x n_net p_net} {
-    rh::ncontact $x {*}$::n_span
-    rh::pcontact $x {*}$::p_span
-    rh::track_via $n_net 0 $x
-    rh::track_via $p_net 6 $x
-}
-
-# pad on the gate itself, its Metal1 grown away from the other pad height
-proc mirror::pad {gate_x net track} {
-    set y [rh::track $track]
-    rh::polycontact $gate_x $y "" x
-    rh::track_via $net $track $gate_x x
-    if {$track == 2} {
-        rh::metal [expr {$gate_x - 0.145}] [expr {$y - 0.105}] [expr {$gate_x + 0.145}] [expr {$y + 0.225}]
-    } else {
-        rh::metal [expr {$gate_x - 0.145}] [expr {$y - 0.225}] [expr {$gate_x + 0.145}] [expr {$y + 0.105}]
-    }
-}
-
-# gate led sideways at jog_y under the column beside it to a pad at (x, y)
-# in a gap
-proc mirror::led {gate_x jog_y x y} {
-    set half [expr {$rh::poly_width / 2.0}]
-    rh::poly_box [expr {min($gate_x, $x) - $half}] [expr {$jog_y - $half}] \
-        [expr {max($gate_x, $x) + $half}] [expr {$jog_y + $half}]
-    rh::poly_box [expr {$x - $half}] [expr {min($jog_y, $y) - $half}] \
-        [expr {$x + $half}] [expr {max($jog_y, $y) + $half}]
-    rh::polycontact $x $y "" y
-}
+rh::begin rh_famirror_1 22
 
 set pitch 0.51
-set low 1.42
-set high 1.84
+set half 0.08
+set metal_space 0.18
+set poly_space 0.18
+set endcap 0.05
 
-# CO inverter and the B-A carry stack: CO, CON gate, rail, A, PC2, B, CON
-set e0 0.93
-set e1 [expr {$e0 + $pitch}]
-set e3 [expr {$e0 + 3 * $pitch}]
-mirror::island $e0 $e3
-foreach index {0 1 2} {
-    rh::gate [expr {$e0 + ($index + 0.5) * $pitch}]
-}
-mirror::full $e0
-mirror::rail $e1
-mirror::full $e3
-rh::track_via CON 1 $e3
-rh::net_label CON $e3 $high
-set eg1 [expr {$e0 + 1.5 * $pitch}]
-mirror::pad $eg1 A 3
-rh::metal [expr {$eg1 - 0.145}] [expr {$high - 0.105}] 2.065 [expr {$high + 0.105}]
-rh::pin A 1.92 $high input
-rh::pin CO 0.96 $high output
+set lane_low 1.02
+set lane_b 1.37
+set lane_a 1.71
+set lane_ci 2.05
+set lane_con 2.39
+set lane_high 2.73
 
-# CON pad of the CO inverter in the left margin
-set g0 [expr {$e0 - 0.42}]
-mirror::led [expr {$e0 + 0.5 * $pitch}] $low $g0 $low
-rh::track_via CON 1 $g0 x
-rh::metal [expr {$g0 - 0.105}] [expr {[rh::track 1] - 0.145}] [expr {$g0 + 0.105}] $low
+# poly bars under a drain column
+set bar_bottom 1.47
+set bar_top 1.60
 
-# carry island: CON, CI, PC1, B, rail, A, PC1
-set f0 [expr {$e3 + 0.84}]
-set f3 [expr {$f0 + 3 * $pitch}]
-mirror::island $f0 $f3
-foreach index {0 1 2} {
-    rh::gate [expr {$f0 + ($index + 0.5) * $pitch}]
-}
-mirror::full $f0
-rh::track_via CON 1 $f0
-mirror::split [expr {$f0 + $pitch}] NC1 PC1
-mirror::rail [expr {$f0 + 2 * $pitch}]
-mirror::split $f3 NC1 PC1
-rh::net_label NC1 [expr {$f0 + $pitch}] 0.80
-rh::net_label PC1 [expr {$f0 + $pitch}] 2.70
-mirror::pad [expr {$f0 + 1.5 * $pitch}] B 2
-mirror::pad [expr {$f0 + 2.5 * $pitch}] A 3
+# A pad in a gap stands 0.37 from a column (Activ enclosure, Gat.d, half a
+# pad), a poly strip 0.285.
+set gap_pad 0.37
+set gap_strip 0.285
 
-# first gap: B from the carry stack's last gate, CI from the carry
-# island's first; the CI pad reaches up to the pin
-set g1 [expr {$e3 + 0.42}]
-mirror::led [expr {$e3 - 0.5 * $pitch}] $low $g1 $low
-rh::track_via B 2 $g1 x
-rh::metal [expr {$g1 - 0.145}] [expr {$low - 0.105}] [expr {$g1 + 0.145}] [expr {$low + 0.225}]
-mirror::led [expr {$f0 + 0.5 * $pitch}] $high $g1 [rh::track 4]
-rh::track_via CI 4 $g1
-rh::metal [expr {$g1 - 0.105}] [expr {[rh::track 4] - 0.145}] [expr {$g1 + 0.105}] [expr {[rh::track 5] + 0.105}]
-rh::pin CI $g1 [rh::track 5] input
-
-# first sum island: rail, CI, PS1, A, rail, B, PS1, CON, SN
-set h0 [expr {$f3 + 0.84}]
-set h4 [expr {$h0 + 4 * $pitch}]
-mirror::island $h0 $h4
-foreach index {0 1 2 3} {
-    rh::gate [expr {$h0 + ($index + 0.5) * $pitch}]
-}
-mirror::rail $h0
-mirror::split [expr {$h0 + $pitch}] NS1 PS1
-mirror::rail [expr {$h0 + 2 * $pitch}]
-mirror::split [expr {$h0 + 3 * $pitch}] NS1 PS1
-mirror::full $h4
-rh::track_via SN 5 $h4
-rh::net_label SN $h4 $high
-rh::net_label NS1 [expr {$h0 + $pitch}] 0.80
-rh::net_label PS1 [expr {$h0 + $pitch}] 2.70
-mirror::pad [expr {$h0 + 1.5 * $pitch}] A 3
-mirror::pad [expr {$h0 + 2.5 * $pitch}] B 2
-
-# second gap: CI of the first sum island
-set g2 [expr {$f3 + 0.42}]
-mirror::led [expr {$h0 + 0.5 * $pitch}] $high $g2 [rh::track 4]
-rh::track_via CI 4 $g2
-rh::metal [expr {$g2 - 0.145}] [expr {[rh::track 4] - 0.145}] [expr {$g2 + 0.145}] [expr {[rh::track 4] + 0.185}]
-
-# sum stack and S inverter: SN, CI, PS3, A, PS2, B, rail, SN gate, S
-set j0 [expr {$h4 + 0.84}]
-set j4 [expr {$j0 + 4 * $pitch}]
-mirror::island $j0 $j4
-foreach index {0 1 2 3} {
-    rh::gate [expr {$j0 + ($index + 0.5) * $pitch}]
-}
-mirror::full $j0
-rh::track_via SN 5 $j0
-mirror::rail [expr {$j0 + 3 * $pitch}]
-mirror::full $j4
-mirror::pad [expr {$j0 + 1.5 * $pitch}] A 3
-set jg2 [expr {$j0 + 2.5 * $pitch}]
-mirror::pad $jg2 B 2
-rh::metal [expr {$jg2 - 0.145}] [expr {$low - 0.105}] 10.225 [expr {$low + 0.105}]
-rh::pin B 10.08 $low input
-rh::pin S 10.56 $low output
-
-# third gap: CON of the first sum island's last gate, CI of the stack's first
-set g3 [expr {$h4 + 0.42}]
-mirror::led [expr {$h4 - 0.5 * $pitch}] $low $g3 $low
-rh::track_via CON 1 $g3 x
-rh::metal [expr {$g3 - 0.105}] [expr {[rh::track 1] - 0.145}] [expr {$g3 + 0.105}] $low
-mirror::led [expr {$j0 + 0.5 * $pitch}] $high $g3 [rh::track 4]
-rh::track_via CI 4 $g3
-rh::metal [expr {$g3 - 0.145}] [expr {[rh::track 4] - 0.145}] [expr {$g3 + 0.145}] [expr {[rh::track 4] + 0.185}]
-
-# SN pad of the S inverter in the right margin
-set g4 [expr {$j4 + 0.42}]
-mirror::led [expr {$j4 - 0.5 * $pitch}] $high $g4 $high
-rh::track_via SN 5 $g4
-rh::metal [expr {$g4 - 0.105}] $high [expr {$g4 + 0.105}] [expr {[rh::track 5] + 0.145}]
-
-# The series nodes of the stacks carry contacts that join nothing, because
-# Magic writes no label on diffusion that is not a port, and the spacing
-# bench names nets by their Metal1 labels.
-foreach {x n_net p_net} [list [expr {$e0 + 2 * $pitch}] NC2 PC2 \
-        [expr {$j0 + $pitch}] NS3 PS3 [expr {$j0 + 2 * $pitch}] NS2 PS2] {
-    rh::ncontact $x {*}$n_span
-    rh::pcontact $x {*}$p_span
-    rh::net_label $n_net $x 0.80
-    rh::net_label $p_net $x 2.70
+proc lane {y x1 x2} {
+    rh::metal $x1 [expr {$y - $::half}] $x2 [expr {$y + $::half}]
 }
 
-rh::tracks
+proc vertical {x y1 y2} {
+    rh::metal [expr {$x - $::half}] $y1 [expr {$x + $::half}] $y2
+}
+
+proc island {left right} {
+    rh::ndiff [expr {$left - 0.15}] [expr {$right + 0.15}] 0.65
+    rh::pdiff [expr {$left - 0.15}] [expr {$right + 0.15}] 1.24
+}
+
+proc column {x n p} {
+    rh::ncontact $x {*}$n
+    rh::pcontact $x {*}$p
+}
+
+proc rail {x n p} {
+    column $x $n $p
+    vertical $x 0 [expr {[lindex $n 1] + $::endcap}]
+    vertical $x [expr {[lindex $p 0] - $::endcap}] $rh::row_height
+}
+
+# drain column of an output
+proc output {x} {
+    column $x $::n_full $::p_full
+    vertical $x [expr {[lindex $::n_full 0] - $::endcap}] [expr {[lindex $::p_full 1] + $::endcap}]
+}
+
+# gate pad on its lane, moved off the gate by shift where a neighbour's pad is near
+proc pad {gate y {shift 0}} {
+    rh::polycontact [expr {$gate + $shift}] $y $gate x
+}
+
+# pad in a gap, led in GatPoly down a strip and along a bar under the
+# drain column to the gate
+proc fed {x y strip gate endcap} {
+    rh::polycontact $x $y "" $endcap
+    rh::poly_box [expr {$strip - 0.065}] $::bar_bottom [expr {$strip + 0.065}] $y
+    rh::poly_box [expr {min($strip, $gate) - 0.065}] $::bar_bottom \
+        [expr {max($strip, $gate) + 0.065}] $::bar_top
+}
+
+# contact spans: full ones, and ones that keep Metal1's space from a lane
+proc above {y} {
+    return [list [expr {$y + $::half + $::metal_space + $::endcap}] 3.23]
+}
+set n_full {0.55 1.06}
+set n_low [list 0.55 [expr {$lane_low - $half - $metal_space - $endcap}]]
+set p_full {2.13 3.23}
+set p_above_ci [above $lane_ci]
+set p_above_con [above $lane_con]
+set p_high [above $lane_high]
+
+# columns: CO inverter and B-A carry stack
+set co 0.45
+set g_co [expr {$co + 0.5 * $pitch}]
+set e_rail [expr {$co + $pitch}]
+set e_a [expr {$co + 1.5 * $pitch}]
+set e_mid [expr {$co + 2 * $pitch}]
+set e_b [expr {$co + 2.5 * $pitch}]
+set e_con [expr {$co + 3 * $pitch}]
+
+# The CI pin and pad share the first gap. The carry island starts where
+# its CON column clears the corner of the pin's landing by Metal1's space.
+set ci_pin 2.40
+set f_con 2.77
+set ci_pad1 [expr {($e_con + $f_con) / 2.0}]
+set f_ci [expr {$f_con + 0.5 * $pitch}]
+set f_nc1 [expr {$f_con + $pitch}]
+set f_b [expr {$f_con + 1.5 * $pitch}]
+set f_rail [expr {$f_con + 2 * $pitch}]
+set f_a [expr {$f_con + 2.5 * $pitch}]
+set f_nc1b [expr {$f_con + 3 * $pitch}]
+
+set ci_pad2 [expr {$f_nc1b + $gap_pad}]
+set h_rail [expr {$f_nc1b + 2 * $gap_pad}]
+set h_ci [expr {$h_rail + 0.5 * $pitch}]
+set h_ns1 [expr {$h_rail + $pitch}]
+set h_a [expr {$h_rail + 1.5 * $pitch}]
+set h_rail2 [expr {$h_rail + 2 * $pitch}]
+set h_b [expr {$h_rail + 2.5 * $pitch}]
+set h_ns1b [expr {$h_rail + 3 * $pitch}]
+set h_con [expr {$h_rail + 3.5 * $pitch}]
+set h_sn [expr {$h_rail + 4 * $pitch}]
+
+# last gap: the CON pad high beside the SN column, the CI pad low beside the next
+set con_strip [expr {$h_sn + $gap_strip}]
+set con_pad [expr {$h_sn + $gap_pad}]
+set ci_pad3 [expr {$con_strip + 0.065 + $poly_space + 0.15}]
+set j_sn [expr {$ci_pad3 + $gap_pad}]
+set j_ci [expr {$j_sn + 0.5 * $pitch}]
+set j_ns3 [expr {$j_sn + $pitch}]
+set j_a [expr {$j_sn + 1.5 * $pitch}]
+set j_ns2 [expr {$j_sn + 2 * $pitch}]
+set j_b [expr {$j_sn + 2.5 * $pitch}]
+set j_rail [expr {$j_sn + 3 * $pitch}]
+set g_s [expr {$j_sn + 3.5 * $pitch}]
+set s [expr {$j_sn + 4 * $pitch}]
+
+# islands and gates
+island $co $e_con
+island $f_con $f_nc1b
+island $h_rail $h_sn
+island $j_sn $s
+foreach x [list $g_co $e_a $e_b $f_ci $f_b $f_a $h_ci $h_a $h_b $h_con $j_ci $j_a $j_b $g_s] {
+    rh::gate $x
+}
+
+# CO inverter and B-A carry stack
+output $co
+rail $e_rail $n_low $p_above_con
+column $e_mid $n_low $p_above_con
+column $e_con $n_full $p_above_ci
+pad $e_a $lane_a 0.055
+pad $e_b $lane_b 0.055
+
+# CON joins its two sides at the CO inverter's gate, Metal1's space from CO
+set con_join [expr {$co + 2 * $half + $metal_space}]
+vertical $con_join [expr {$lane_low - $half}] [expr {$lane_con + $half}]
+rh::polycontact $con_join $lane_a $g_co y
+lane $lane_low [expr {$con_join - $half}] [expr {$e_con + $half}]
+lane $lane_con [expr {$con_join - $half}] [expr {$e_con + $half}]
+
+# first gap: CON below and above, CI pad and pin
+rh::metal [expr {$e_con - $half}] 0.50 [expr {$f_con + $half}] 0.66
+lane $lane_high [expr {$e_con - $half}] [expr {$f_con + $half}]
+fed $ci_pad1 $lane_ci $ci_pad1 $f_ci x
+
+# carry island
+column $f_con $n_full $p_above_ci
+column $f_nc1 $n_full $p_above_con
+rail $f_rail $n_low $p_high
+column $f_nc1b $n_full $p_above_con
+lane $lane_low [expr {$f_nc1 - $half}] [expr {$f_nc1b + $half}]
+lane $lane_high [expr {$f_nc1 - $half}] [expr {$f_nc1b + $half}]
+pad $f_b $lane_b
+pad $f_a $lane_a
+
+# second gap: CI pad
+fed $ci_pad2 $lane_ci $ci_pad2 $h_ci x
+
+# sum island
+rail $h_rail $n_full $p_above_con
+column $h_ns1 $n_full $p_above_con
+rail $h_rail2 $n_low $p_high
+column $h_ns1b $n_full $p_above_con
+column $h_sn $n_full $p_above_con
+lane $lane_low [expr {$h_ns1 - $half}] [expr {$h_ns1b + $half}]
+lane $lane_high [expr {$h_ns1 - $half}] [expr {$h_ns1b + $half}]
+pad $h_a $lane_a
+pad $h_b $lane_b
+
+# last gap: SN below and above, CON up to its pad, CI pad
+rh::metal [expr {$h_sn - $half}] 0.50 [expr {$j_sn + $half}] 0.66
+rh::metal [expr {$h_sn - $half}] 3.12 [expr {$j_sn + $half}] 3.28
+fed $con_pad $lane_high $con_strip $h_con y
+vertical $con_pad [expr {$lane_con - $half}] [expr {$lane_high + 0.13}]
+fed $ci_pad3 $lane_ci $ci_pad3 $j_ci x
+
+# sum stack and S inverter
+column $j_sn $n_full $p_above_ci
+column $j_ns3 $n_low $p_above_con
+column $j_ns2 $n_low $p_above_con
+rail $j_rail $n_low $p_above_con
+output $s
+pad $j_a $lane_a -0.055
+pad $j_b $lane_b -0.055
+
+# SN joins its two sides at the S inverter's gate, Metal1's space from S
+set sn_join [expr {$s - 2 * $half - $metal_space}]
+vertical $sn_join [expr {$lane_low - $half}] [expr {$lane_con + $half}]
+rh::polycontact $sn_join $lane_a $g_s y
+lane $lane_low [expr {$j_sn - $half}] [expr {$sn_join + $half}]
+lane $lane_con [expr {$j_sn - $half}] [expr {$sn_join + $half}]
+
+# lanes through the islands
+lane $lane_b [expr {$e_b + 0.055 - 0.13}] [expr {$j_b - 0.055 + 0.13}]
+lane $lane_a [expr {$e_a + 0.055 - 0.13}] [expr {$j_a - 0.055 + 0.13}]
+lane $lane_ci [expr {$ci_pad1 - 0.13}] [expr {$ci_pad3 + 0.13}]
+lane $lane_con [expr {$f_con - $half}] [expr {$con_pad + $half}]
+
+# Metal1 of the series nodes below lane_low is too short for Metal1's
+# minimum area, so it is widened within Metal1's space of its neighbours.
+foreach {x left right} [list $e_mid 0.175 0.175 $j_ns3 0.25 0.10 $j_ns2 0.23 0.12] {
+    rh::metal [expr {$x - $left}] [expr {[lindex $n_low 0] - $endcap}] \
+        [expr {$x + $right}] [expr {[lindex $n_low 1] + $endcap}]
+}
+
+# A landing is 0.05 taller than a lane, so each input pin stands where a
+# neighbouring lane is missing and leans away from the one that is there.
+rh::pin CO 0.48 2.80 output
+rh::pin A 1.44 1.75 input
+rh::pin CI $ci_pin 2.09 input
+rh::pin B 7.68 1.335 input
+rh::pin S 10.08 2.80 output
+
+# Inner nets. The series nodes carry contacts that join nothing, because
+# Magic writes no label on diffusion that is not a port.
+rh::net_label CON $e_con 0.80
+rh::net_label SN $h_sn 0.80
+rh::net_label NC1 $f_nc1 0.80
+rh::net_label PC1 $f_nc1 2.95
+rh::net_label NS1 $h_ns1 0.80
+rh::net_label PS1 $h_ns1 2.95
+foreach {x n_net p_net} [list $e_mid NC2 PC2 $j_ns3 NS3 PS3 $j_ns2 NS2 PS2] {
+    rh::net_label $n_net $x 0.63
+    rh::net_label $p_net $x 2.95
+}

@@ -14,8 +14,11 @@ if {[catch {
     set pmos_contact_enclosure 0.07
     set input_name A
     set input_x 0.48
+    set output_y 1.60
     set rule_value ""
-    set track_vias {}
+    set metal2_boxes {}
+    set metal2_boxes_before_pins {}
+    set vias {}
     source [file join [file dirname [info script]] $case.tcl]
 
     # a case may change one value of the project's rules, in a copy
