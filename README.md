@@ -190,7 +190,7 @@ The swing bench (benches/swing/swing.sp), which signoff runs at tt and ss as ben
 
 `make truth` runs the committed Verilog views of rh_fa_1 and rh_xor2_1 (with their specify blocks) in Icarus Verilog through the eight rows of Table 1 of the alternative-logic paper (section 2). The table is copied by command into tests/fixtures/alternative_logic_table1.txt, whose note names the document, the section and the command. The runner checks S and CO of the adder and the table's XOR and XNOR columns against rh_xor2_1, prints each row's result and ends with a tally, and tests/truth.test feeds it a wrong row, a short table and a garbled one.
 
-signoff/pending lists every figure not yet met and every part of the design not yet built, and CI prints it. At present it holds a row on signoff's arcs check, the sizing of rh_fa_1, and the rows of the plan, the full block among them.
+signoff/pending lists every figure not yet met and every part of the design not yet built, and CI prints it. At present it holds a row on signoff's arcs check and the rows of the plan, the full block among them.
 
 ## Use
 
