@@ -6,9 +6,10 @@ export PLATFORM = ihp-sg13g2
 export SDC_FILE = $(RH_ROOT)/block/constraint.sdc
 
 # The core holds 123 sites by 15 rows (59.04 by 56.70 um, 3347.6 um2), so
-# that the 2121 um2 of cells the flow reports after routing sit at 63% core
-# utilisation (design review DR29). The figure is the "Design area" line of
-# 5_2_route.log, which leaves out the fill cells. When the cells change,
+# that the cells sit at 60% core utilisation or more (design review DR29),
+# 70% with the 2353 um2 of cells the flow reports after routing. The figure
+# is the "Design area" line of 5_2_route.log, which leaves out the fill
+# cells. When the cells change,
 # divide their area by the utilisation wanted and by 1.8144 um2 (one site by
 # one row), and set about that many sites in all, some eight to a row for a
 # square core.
@@ -33,7 +34,7 @@ export PDN_TCL = $(RH_ROOT)/block/pdn.tcl
 
 # Global placement aims a fifth of the way from the placer's own lower bound
 # to full density, so that its target follows the cells as they grow. The
-# platform's fixed 0.65 is already that lower bound at 63%.
+# platform's fixed 0.65 would lie below that lower bound at this density.
 export PLACE_DENSITY_LB_ADDON = 0.2
 
 # Fill cells alone: the kit's decap cells break rule M1.b.

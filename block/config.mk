@@ -1,7 +1,7 @@
 # OpenROAD-flow-scripts configuration of rh_acc8 on ihp-sg13g2 (make block).
 # The flow reads the committed LEF and Liberty of the rh cells and the GDS
-# that make cells builds from their layout, and places the cells at 63% core
-# utilisation in the 82 by 79 um die of block/common.mk.
+# that make cells builds from their layout, and places the cells at 60% core
+# utilisation or more in the 82 by 79 um die of block/common.mk.
 include $(dir $(lastword $(MAKEFILE_LIST)))common.mk
 RH_CELLS := $(sort $(notdir $(wildcard $(RH_ROOT)/cells/rh_*)))
 

@@ -1,6 +1,7 @@
 # OpenROAD-flow-scripts configuration of rh_acc8_kit, the kit-only
 # comparison of rh_acc8 (make block-kit): the same floorplan and constraints,
-# and no rh cell. Its 2591 um2 of cells fill 77% of the shared core.
+# and no rh cell. In a probe on 2026-12-21 its 2591 um2 of cells filled 77%
+# of the shared core and routed with no violation.
 include $(dir $(lastword $(MAKEFILE_LIST)))common.mk
 
 export DESIGN_NAME = rh_acc8_kit

@@ -90,7 +90,13 @@ block/constraint.sdc set:
 
 In the CI runs of 8d64579 and 2678033 (after rh_mux2_1 grew from 12 to 13
 sites) the detailed router found an access point for every pin and ended
-with no violation. A run on 2026-12-21 before that
+with no violation, with the block at about 20% core utilisation in a 140 um
+die. In the CI run of 87dd4e2, with rh_fa_1 and rh_famirror_1 redrawn
+without horizontal Metal2 and the block in the die above, the flow reports
+2353 um2 of cells at 70% core utilisation (the Design area line of
+5_2_route.log, which leaves out the fill cells; 67% after floorplanning,
+before the flow's buffers), and the detailed router ends with no violation
+and the kit's DRC and LVS of the routed block are clean. A run on 2026-12-21 before that
 commit, with the LEF as Magic writes it, routed as cleanly, but signoff's
 routed check found 8 V1.b errors in the kit's DRC: the router's Via1 lay
 0.03 to 0.13 um from a Via1 inside rh_fa_1 and rh_famirror_1, against the
@@ -114,7 +120,8 @@ cores, 81 s of them in global routing and 113 s in detailed routing, and the
 block stage with OpenSTA 263.8 s of its 8 minutes (doc/ci_budget.rst). In
 the CI run of 2678033, on eight cores shared with other work, the flow took
 247 s (77 s in global routing, 153 s in detailed routing) and the stage
-317.0 s. A
+317.0 s, and in that of 87dd4e2 the flow took 204 s (84 s and 107 s) and
+the stage 265.1 s. A
 change that moves rh_fa_1's pins or the placement may bring the long
 iterations back.
 
@@ -122,16 +129,16 @@ Sign-off
 --------
 
 signoff/rh.toml names build/block/6_final.odb and 6_final.gds under
-[routed]. In the CI runs of 8d64579 and 2678033 signoff's routed check
-passed: every row cell as now drawn, the kit's DRC with no violation, and LVS with 1240
+[routed]. In the CI runs of 8d64579, 2678033 and 87dd4e2 signoff's routed
+check passed: every row cell as now drawn, the kit's DRC with no violation, and LVS with 1240
 devices matching. The fault power_after_dont_touch
 (tests/faults/power_after_dont_touch.patch) connects power after dont_touch;
 the flow then skips every rh instance in its power connection (ODB-0383),
 and in a run of the patched flow on 2026-12-21 LVS of the routed block
 failed with the rails of all 33 rh instances unmatched (66 nets), while DRC
 passed. signoff's faults check plants it in CI, and in the CI run of
-8d64579 and of 2678033 it was caught by the routed check's LVS in the same
-way.
+8d64579, 2678033 and 87dd4e2 it was caught by the routed check's LVS in
+the same way.
 
 Timing and area
 ---------------
@@ -145,7 +152,7 @@ The platform gives OpenRCX one set of rules, so the ss figures use the same
 typical wires as the tt ones; only the cells' Liberty changes. The area is
 the sum of the Liberty areas of the netlist's cells, without the fill
 cells. The rh_acc8 figures come from ``make block`` in the CI run
-of 2678033; the kit-only figures come from ``make block-kit`` at commit
+of 87dd4e2; the kit-only figures come from ``make block-kit`` at commit
 461d773 on 2026-12-21, which CI does not run (the RTL and the flow's
 configuration are the same in both commits; 461d773 adds the testbench's
 kit-only run). The kit-only block is block/rh_acc8_kit.v, the same RTL with
@@ -162,19 +169,19 @@ carry-lookahead adder.
      - rh_acc8 ss
      - kit-only ss
    * - worst setup slack
-     - 5.940 ns
+     - 5.926 ns
      - 6.627 ns
-     - 4.677 ns
+     - 4.615 ns
      - 5.828 ns
    * - worst hold slack
-     - 0.532 ns
+     - 0.548 ns
      - 0.557 ns
-     - 0.864 ns
+     - 0.888 ns
      - 0.889 ns
    * - carry chain, clock pin to D
-     - 1.820 ns
+     - 1.860 ns
      - 1.212 ns
-     - 2.926 ns
+     - 3.027 ns
      - 1.897 ns
    * - cells (rh, kit)
      - 33, 29
@@ -182,30 +189,32 @@ carry-lookahead adder.
      - 33, 29
      - 0, 213
    * - area of the rh cells
-     - 1457.0 um2
+     - 1689.2 um2
      - 0 um2
-     - 1457.0 um2
+     - 1689.2 um2
      - 0 um2
    * - area of the kit cells
-     - 680.4 um2
+     - 664.1 um2
      - 2600.0 um2
-     - 680.4 um2
+     - 664.1 um2
      - 2600.0 um2
    * - cell area in all
-     - 2137.4 um2
+     - 2353.3 um2
      - 2600.0 um2
-     - 2137.4 um2
+     - 2353.3 um2
      - 2600.0 um2
 
 The worst setup path of rh_acc8 is not the chain, which leaves about 8.1 ns
 at tt: it starts at data[0] after its 2 ns of input delay and runs through
 seven carries, the last sum and rh_xor2_1 into the error flag's register.
-The ripple chain of rh_fa_1 is 50% slower than the kit's lookahead adder at
-tt and 54% at ss, and rh_acc8's cells take 18% less area. Beside the ten
+The ripple chain of rh_fa_1 is 53% slower than the kit's lookahead adder at
+tt and 60% at ss, and rh_acc8's cells take 9% less area. Beside the ten
 flip-flops (489.9 um2 in both), the kit-only block holds 2110.1 um2 of kit
 cells (the two lookahead adders, the compare, the multiplexers and the
-buffers), against 1647.4 um2 in rh_acc8: 1457.0 um2 of rh cells, of which
-1001.5 um2 are the sixteen adders, and 190.5 um2 of kit cells. Power is not
+buffers), against 1863.4 um2 in rh_acc8: 1689.2 um2 of rh cells, of which
+1233.8 um2 are the sixteen adders, and 174.2 um2 of kit cells. The
+kit-only figures come from the earlier 140 um die, which changes the wires
+and the buffers but no cell of the adders. Power is not
 measured yet (plan:study:kit_comparison).
 
 Hand check
@@ -217,7 +226,7 @@ pin capacitance of what it drives plus the net's total capacitance in the
 extraction, with the greatest delay over the arc's timing groups. It starts
 from the slew at the launch register's clock pin, the only figure besides
 the path's pins and edges that it takes from OpenSTA. The sum must lie
-within 10% of OpenSTA's chain. In the CI run of 2678033 the rh chain is the
+within 10% of OpenSTA's chain. In the CI run of 87dd4e2 the rh chain is the
 register's clock to Q (falling), eight CI to CO arcs of rh_fa_1 (falling)
 and sg13g2_and2_1's A to X; the kit-only chain of 461d773 is the clock to
 Q, a buffer and six gates of the lookahead's carry path:
@@ -230,13 +239,13 @@ Q, a buffer and six gates of the lookahead's carry path:
      - OpenSTA
      - difference
    * - rh_acc8 tt
-     - 1.687 ns
-     - 1.820 ns
-     - -7.3%
+     - 1.773 ns
+     - 1.860 ns
+     - -4.7%
    * - rh_acc8 ss
-     - 2.746 ns
-     - 2.926 ns
-     - -6.2%
+     - 2.887 ns
+     - 3.027 ns
+     - -4.6%
    * - kit-only tt
      - 1.163 ns
      - 1.212 ns

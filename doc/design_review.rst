@@ -495,12 +495,17 @@ the repository today.
        block-stress) must route with no violation.
      - the CI block's routed check at 60% or more, and the stress block's
        router and DRC results in the block's documentation
-     - not built for the adders. rh_fa_1 and rh_famirror_1 still join their
-       islands with horizontal Metal2 tracks, and the CI block rh_acc8 sits at
-       about 20% core utilisation. The re-wiring, the 60% CI block and the
-       stress block (make block-stress) are step 8 of the order of work.
-       rh_mux2_1 uses no Metal2 at all, and rh_xor2_1 has three short vertical
-       Metal2 jumpers.
+     - met for the cells and the CI block. rh_famirror_1 and rh_mux2_1 are
+       wired in Metal1 and GatPoly alone, rh_xor2_1 has three short vertical
+       Metal2 jumpers and rh_fa_1 six, and no cell Metal2 comes within
+       0.26 um of a pin's landing. The template stops the build on a
+       horizontal Metal2 run and on Metal2 inside a pin's clear zone, and
+       tests/template.test holds a case just inside and just past each
+       limit. In the CI run of 87dd4e2 rh_acc8 sits at 70% core utilisation
+       in an 82.08 um by 79.38 um die, the detailed router ends with no
+       violation, and signoff's routed check passes. The stress block (make
+       block-stress) is not built yet and comes with the Yosys maps later in
+       step 8 of the order of work.
    * - DR30
      - An independent check of the Liberty found that pin A of rh_fa_1
        measures 29.0 fF at tt, nine times pin B and more than the 22.5 fF of
@@ -513,8 +518,10 @@ the repository today.
        stage to spare.
      - the Liberty's pin capacitance of A, at most that of a kit gate of drive
        1 (5 fF)
-     - not built. Pin A of rh_fa_1 still drives the first stage directly, and
-       the inverter pair is step 8 of the order of work.
+     - met. Pin A of rh_fa_1 reaches only the AN inverter, and AN and AI (an
+       inverter of two fingers) select the first stage. The committed tt
+       Liberty gives pin A 3.13 fF, and the upset bench prints AN and AI in
+       rh_fa_1's node table with their spacing.
    * - DR31
      - The plan sized rh_fa_1 for equal rise and fall at a fanout of four.
        From CI the falling edges stay 13% to 15% slower, and a multiplexer
@@ -526,9 +533,13 @@ the repository today.
        a ripple chain every carry moves one way, so the slower edge sets the
        chain.
      - the sizing bench's report of the slower edge for each candidate
-     - not built. The pending row plan:sizing:rh_fa_1 stands until the sizing
-       bench reports the slower edge of every arc, which is step 8 of the
-       order of work.
+     - met. benches/sizing/fa_sizing.tcl prints the slower edge of every
+       arc for each candidate and chooses the least sum of the six slower
+       edges. Its run on 2026-12-21 chose the schematic as drawn (2,650.6 ps
+       against 2,651.7 ps for the next candidate), and the row
+       plan:sizing:rh_fa_1 left signoff/pending. tests/sizing.test checks
+       the slower edge and the choice with unequal values in both orders, a
+       tie, and a missing or garbled delay.
    * - DR32
      - An independent check of the Liberty against a converged run (reltol
        1e-5 at a quarter of the step) found delays and slews within 0.3% and

@@ -149,12 +149,12 @@ lassign [sta $tiny] tiny_code tiny_output
 
 tcltest::test sta.tiny {the report of the case: the area of each library equals the Liberty areas summed by hand} -body {
     set figures [figures [file join $tiny sta_tt.txt]]
-    # rh_fa_1 45 sites of 0.48 by 3.78 um; sg13g2_dfrbpq_1 48.9888 and
+    # rh_fa_1 63 sites of 0.48 by 3.78 um; sg13g2_dfrbpq_1 48.9888 and
     # sg13g2_and2_1 9.072 um2 in the kit's Liberty
     list $tiny_code [dict get $figures area_um2.rh] [dict get $figures area_um2.kit] \
         [dict get $figures cells.rh] [dict get $figures cells.kit] [dict get $figures chain_points] \
         [expr {[dict get $figures chain_ns] > 0.2 && [dict get $figures chain_ns] < 1.0}]
-} -result {0 81.648 58.061 1 2 6 1}
+} -result {0 114.307 58.061 1 2 6 1}
 
 tcltest::test sta.missing_spef {a results folder without the extraction fails} -body {
     set dir [sta_case nospef]
