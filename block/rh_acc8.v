@@ -14,9 +14,11 @@
 // high one edge after the two differ in any bit. Eight rh_mux2_1 choose
 // load or sum, and rh_inv_1 inverts load for the carry flag's clear. The
 // register, the OR of the compare bits and the AND of the carry flag come
-// from the kit through synthesis. The register itself is not duplicated,
-// so the compare catches an upset in either adder chain, not in a
-// flip-flop.
+// from the kit through synthesis. The compare flags a difference between
+// the sums that holds at a clock edge, not an upset of the register, which
+// is not duplicated, nor a transient on the main sum shortly before the
+// edge, which reaches acc through rh_mux2_1 sooner than err through
+// rh_xor2_1 and the OR.
 module rh_acc8 (
     input  wire       clk,
     input  wire       rst_n,

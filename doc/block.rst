@@ -34,9 +34,13 @@ acc, carry and err), the OR of the eight compare bits into err (two
 sg13g2_nor4_2 and a sg13g2_nand2_1) and the AND of the carry flag
 (sg13g2_and2_1); the flow adds eleven sg13g2_buf_1 on ports, one more on
 the reset net and three sg13g2_buf_4 in the clock tree. err rises one edge
-after the two sums differ in any bit. The register is not duplicated, so the
-compare catches an upset in either adder chain, not in a flip-flop; the last
-carry of the duplicate chain is left open, because the first version
+after the two sums differ in any bit. The compare flags a difference between
+the two sums that holds at a clock edge. It does not flag an upset of a
+flip-flop, because the register is not duplicated. Nor does it flag a
+transient on the main chain's sum that arrives shortly before the edge. Such
+a transient reaches acc through rh_mux2_1 sooner than it reaches err through
+rh_xor2_1 and the OR, so acc can take a wrong sum while err stays low. The
+last carry of the duplicate chain is left open, because the first version
 compares the sums only (the full block votes the carry flag with
 rh_maj3_1).
 

@@ -709,3 +709,11 @@ the repository today.
        the bench's window and step are cut before any cell, node or state.
      - the bench's CPU time in the CI budget at each added cell
      - not built. The measurement is step 12 of the order of work.
+   * - DR42
+     - From two strike probes. A strike on CN of rh_fa_1 flips S and CO
+       together. A main-sum transient just before the edge can reach acc but
+       not err.
+     - low
+     - RH.OUT.1's reason and the compare's description narrowed.
+     - none
+     - words only

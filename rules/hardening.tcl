@@ -41,5 +41,5 @@ rule RH.GAT.1 {
 rule RH.OUT.1 {
     space 2.0
     kit {No kit rule.}
-    reason {Activ of the S-stage nets (S, SN) lies at least 2.0 um from Activ of the CO-stage nets (CO, CON), so that one strike cannot upset sum and carry together.}
+    reason {Activ of the S-stage nets (S, SN) lies at least 2.0 um from Activ of the CO-stage nets (CO, CON), so that the charge of one strike is not collected by both output stages.}
 }

@@ -178,7 +178,7 @@ tests/spacing.test draws its layouts with Magic Tcl scripts in tests/cases/spaci
 
 ## Block
 
-block/ holds rh_acc8, the first version of the architecture's block: an 8-bit accumulator for a checksum unit, in which the library's cells route beside kit cells. Every clock edge the register takes the data word (load high) or the sum of the accumulator, the data word and the carry flag, the deferred end-around carry of a ones'-complement checksum. block/rh_acc8.v instantiates the rh cells by name: eight rh_fa_1 in a ripple chain whose carry in is the carry flag, a duplicate chain of eight rh_famirror_1 on the same inputs, eight rh_xor2_1 comparing the two sums bit by bit, eight rh_mux2_1 choosing load or sum and an rh_inv_1 inverting load for the carry flag's clear. The registers, the OR of the compare bits into the error flag err and the AND of the carry flag come from the kit through Yosys. The register is not duplicated, so the compare catches an upset in either adder chain and not in a flip-flop.
+block/ holds rh_acc8, the first version of the architecture's block: an 8-bit accumulator for a checksum unit, in which the library's cells route beside kit cells. Every clock edge the register takes the data word (load high) or the sum of the accumulator, the data word and the carry flag, the deferred end-around carry of a ones'-complement checksum. block/rh_acc8.v instantiates the rh cells by name: eight rh_fa_1 in a ripple chain whose carry in is the carry flag, a duplicate chain of eight rh_famirror_1 on the same inputs, eight rh_xor2_1 comparing the two sums bit by bit, eight rh_mux2_1 choosing load or sum and an rh_inv_1 inverting load for the carry flag's clear. The registers, the OR of the compare bits into the error flag err and the AND of the carry flag come from the kit through Yosys. The compare flags a difference between the two sums that holds at a clock edge. It does not flag an upset of a flip-flop, because the register is not duplicated. Nor does it flag a transient on the main chain's sum that arrives shortly before the edge. Such a transient reaches acc through rh_mux2_1 sooner than it reaches err through rh_xor2_1 and the OR, so acc can take a wrong sum while err stays low.
 
 `make block-sim` runs block/rh_acc8_tb.v in Icarus Verilog on the RTL with the cells' Verilog views (specify delays on) through block/sim.tcl: zero, all ones, every carry chain length from 0 to 8 bits, the carry flag through all eight bits, load then add, and 200 words from a fixed seed, each checked against the testbench's own model, with err low throughout; then bit 3 of the duplicate sum is forced against the sum and err must rise. It prints a line a vector and a tally, and fails on any failed vector or a tally that does not match the lines.
 
